@@ -1,0 +1,84 @@
+# Brovane build rules
+
+PDK_ROOT ?= /opt/pdk
+XSCHEM ?= xschem
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELL_DIR := cells
+NETLIST_DIR := build/netlists
+XSCHEM_OUT := $(NETLIST_DIR)/xschem
+CELLS := $(sort $(basename $(notdir $(wildcard $(CELL_DIR)/*.sch))))
+
+# xschem keeps only the last --tcl option, so both settings go in one.
+XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: main netlists stimulus stimulus-check unit-tests signoff test clean
+.DEFAULT_GOAL := main
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Run the channel at the typical corner and print its figures
+main: netlists
+	$(SIGNOFF) sim signoff/brovane.toml channel --corner tt
+
+# Rewrite the bench schedules and sources
+stimulus:
+	$(PYTHON) benches/stimulus.py
+
+# Check that the committed schedules are those the generator writes
+stimulus-check:
+	@rm -rf build/stimulus-check && mkdir -p build/stimulus-check
+	@cp -r benches build/stimulus-check/
+	@$(PYTHON) build/stimulus-check/benches/stimulus.py > /dev/null
+	@diff -r benches/stimulus build/stimulus-check/benches/stimulus \
+	  || { echo "error: benches/stimulus differs from benches/stimulus.py; run make stimulus"; exit 1; }
+	@echo "stimulus: committed schedules match the generator"
+
+# Run the project's own tests
+unit-tests:
+	$(PYTHON) -m pytest -v tests
+
+# Judge every configuration, then print what is still open
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+test: netlists stimulus-check unit-tests signoff
+
+# Netlist every cell as its own .subckt, one after another.
+# xschem is run from the cell folder because it looks up a placed symbol there.
+# xschem writes a symbol's template parameters (nf=4) on the .subckt line only when it netlists the
+# cell as a child, so the top line gets them from the cell's own symbol here. A child's .subckt that
+# xschem appends (level_shifter in tertiary_switch) is dropped, since every cell has its own netlist.
+netlists:
+	@mkdir -p "$(HOME)/.xschem" $(XSCHEM_OUT)
+	@set -e; for cell in $(CELLS); do \
+	  echo "netlisting $$cell"; \
+	  rm -f $(NETLIST_DIR)/$$cell.spice $(XSCHEM_OUT)/$$cell.spice; \
+	  if ! (cd $(CELL_DIR) && $(XSCHEM) $(XSCHEM_FLAGS) -o $(CURDIR)/$(XSCHEM_OUT) -N $$cell.spice $$cell.sch) \
+	      > $(XSCHEM_OUT)/$$cell.log 2>&1; then \
+	    cat $(XSCHEM_OUT)/$$cell.log; echo "error: xschem failed on $$cell"; exit 1; \
+	  fi; \
+	  if [ ! -s $(XSCHEM_OUT)/$$cell.spice ]; then echo "error: no netlist for $$cell"; exit 1; fi; \
+	  if grep -q 'IS MISSING' $(XSCHEM_OUT)/$$cell.spice; then \
+	    grep 'IS MISSING' $(XSCHEM_OUT)/$$cell.spice; echo "error: missing symbol in $$cell"; exit 1; \
+	  fi; \
+	  params=$$(awk -F'"' '/^template=/ { n = split($$2, kv, " "); \
+	    for (i = 1; i <= n; i++) if (kv[i] !~ /^name=/) printf " %s", kv[i] }' $(CELL_DIR)/$$cell.sym); \
+	  awk -v cell=$$cell -v params="$$params" ' \
+	    $$1 == ".subckt" && $$2 == cell { sub(/[ \t]+$$/, ""); $$0 = $$0 params; found = 1 } \
+	    { print } \
+	    found && $$1 == ".ends" { exit }' $(XSCHEM_OUT)/$$cell.spice > $(NETLIST_DIR)/$$cell.spice; \
+	  if ! grep -q "^\.subckt $$cell " $(NETLIST_DIR)/$$cell.spice || ! grep -q '^\.ends' $(NETLIST_DIR)/$$cell.spice; then \
+	    echo "error: no .subckt $$cell in its netlist"; exit 1; \
+	  fi; \
+	done
+	@echo "netlists: $(words $(CELLS)) cells in $(NETLIST_DIR)"
+
+clean:
+	rm -rf $(NETLIST_DIR)

@@ -1,0 +1,109 @@
+Brovane start-up of the tertiary switch and cascode bias
+
+.param t_first=10n t_second=210n t_ramp=100n t_edge=200p
+.param l_tert=0.4n k_tert=0.6 r_tert={2*3.14159265*2.2g*l_tert/12}
+
+* vddh first, band_sel 0
+Vh1 vddh1 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} {vdd})
+Vl1 vddl1 0 pwl(0 0 {t_second} 0 {t_second+t_ramp} {vlogic})
+Vs1 src1 0 0
+Rs1 src1 sel1 1k
+Xts1 tp1 tn1 sel1 vddh1 vddl1 0 tertiary_switch
+Xcb1 vddh1 vcas1 0 cascode_bias
+La1 tp1 ca1 {l_tert}
+Ra1 ca1 0 {r_tert}
+Lb1 cb1 tn1 {l_tert}
+Rb1 0 cb1 {r_tert}
+K1 La1 Lb1 {k_tert}
+
+* vddh first, band_sel 1, asserted once vddl is up
+Vh2 vddh2 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} {vdd})
+Vl2 vddl2 0 pwl(0 0 {t_second} 0 {t_second+t_ramp} {vlogic})
+Vs2 src2 0 pwl(0 0 {t_second+t_ramp} 0 {t_second+t_ramp+t_edge} {vlogic})
+Rs2 src2 sel2 1k
+Xts2 tp2 tn2 sel2 vddh2 vddl2 0 tertiary_switch
+Xcb2 vddh2 vcas2 0 cascode_bias
+La2 tp2 ca2 {l_tert}
+Ra2 ca2 0 {r_tert}
+Lb2 cb2 tn2 {l_tert}
+Rb2 0 cb2 {r_tert}
+K2 La2 Lb2 {k_tert}
+
+* vddl first, band_sel 0
+Vh3 vddh3 0 pwl(0 0 {t_second} 0 {t_second+t_ramp} {vdd})
+Vl3 vddl3 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} {vlogic})
+Vs3 src3 0 0
+Rs3 src3 sel3 1k
+Xts3 tp3 tn3 sel3 vddh3 vddl3 0 tertiary_switch
+Xcb3 vddh3 vcas3 0 cascode_bias
+La3 tp3 ca3 {l_tert}
+Ra3 ca3 0 {r_tert}
+Lb3 cb3 tn3 {l_tert}
+Rb3 0 cb3 {r_tert}
+K3 La3 Lb3 {k_tert}
+
+* vddl first, band_sel 1, asserted once vddl is up
+Vh4 vddh4 0 pwl(0 0 {t_second} 0 {t_second+t_ramp} {vdd})
+Vl4 vddl4 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} {vlogic})
+Vs4 src4 0 pwl(0 0 {t_first+t_ramp} 0 {t_first+t_ramp+t_edge} {vlogic})
+Rs4 src4 sel4 1k
+Xts4 tp4 tn4 sel4 vddh4 vddl4 0 tertiary_switch
+Xcb4 vddh4 vcas4 0 cascode_bias
+La4 tp4 ca4 {l_tert}
+Ra4 ca4 0 {r_tert}
+Lb4 cb4 tn4 {l_tert}
+Rb4 0 cb4 {r_tert}
+K4 La4 Lb4 {k_tert}
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vddh1) v(vddl1) v(vddh3) v(vddl3) v(xts1.g) v(xts2.g) v(xts3.g) v(xts4.g) v(vcas1)
+tran 100p 1u
+
+* Find when both supplies of each order are within 1% of their final values
+meas tran vdd_final find v(vddh1) at=0.99u
+meas tran vlogic_final find v(vddl1) at=0.99u
+let vdd_99 = 0.99*vdd_final
+let vlogic_99 = 0.99*vlogic_final
+meas tran h_up1 when v(vddh1)=$&vdd_99 rise=1
+meas tran l_up1 when v(vddl1)=$&vlogic_99 rise=1
+meas tran h_up3 when v(vddh3)=$&vdd_99 rise=1
+meas tran l_up3 when v(vddl3)=$&vlogic_99 rise=1
+let up_vddh_first = max(h_up1, l_up1)
+let up_vddl_first = max(h_up3, l_up3)
+echo "supplies up at $&up_vddh_first s (vddh first) and $&up_vddl_first s (vddl first)"
+
+* Measure the gate error beyond 10% of VDDH about its commanded rail.
+* The error is forced positive until the supplies are up and negative in the last
+* nanosecond, so its last zero crossing always exists and marks the settling.
+let band = 0.1*vdd_final
+let t_end = 0.999u
+let before1 = time lt up_vddh_first
+let before3 = time lt up_vddl_first
+let last = time gt t_end
+let err1 = (abs(v(xts1.g)) - band)*(1 - before1)*(1 - last) + before1 - last
+let err2 = (abs(v(xts2.g) - vdd_final) - band)*(1 - before1)*(1 - last) + before1 - last
+let err3 = (abs(v(xts3.g)) - band)*(1 - before3)*(1 - last) + before3 - last
+let err4 = (abs(v(xts4.g) - vdd_final) - band)*(1 - before3)*(1 - last) + before3 - last
+meas tran cross1 when err1=0 cross=LAST
+meas tran cross2 when err2=0 cross=LAST
+meas tran cross3 when err3=0 cross=LAST
+meas tran cross4 when err4=0 cross=LAST
+let settle1 = max(0, (cross1 - up_vddh_first)*1e9)
+let settle2 = max(0, (cross2 - up_vddh_first)*1e9)
+let settle3 = max(0, (cross3 - up_vddl_first)*1e9)
+let settle4 = max(0, (cross4 - up_vddl_first)*1e9)
+echo "settling in ns: vddh first $&settle1 (band_sel 0), $&settle2 (band_sel 1)"
+echo "settling in ns: vddl first $&settle3 (band_sel 0), $&settle4 (band_sel 1)"
+let settle_ns = max(max(settle1, settle2), max(settle3, settle4))
+echo "settle_ns = $&settle_ns"
+
+* Report the bias ratio at the end for information
+meas tran vcas_end avg v(vcas1) from=0.9u to=0.99u
+let vcas_ratio = vcas_end/vdd_final
+echo "vcas_ratio = $&vcas_ratio"
+.endc
+
+.end

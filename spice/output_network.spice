@@ -1,0 +1,76 @@
+* Brovane output network
+
+.subckt output_network d_p d_n vddh out t_p t_n vss fc=2.2e9
+
+* set the winding values
+* Every winding has Q = 12 at fc, so a bench that sweeps frequency must set fc at each point.
+.param q = 12
+* whole primary 2.88 nH, for a 35-ohm drain load with Cd
+.param lp = 0.80n
+* near the efficiency optimum for 50 ohms shunted by Co
+.param ls = 3.78n
+* whole tertiary 0.99 nH, Lt/Ls 0.26 as in the 40-nm network
+.param lt = 0.45n
+
+* set the couplings
+* Each figure below is the coupling between whole windings, and the expression gives the half-winding value.
+* kpp is an estimate for stacked primary halves and ktt for single-turn tertiary halves,
+* with no field solution behind them. The whole-winding values above include them.
+* Strongly coupled primary halves leave an even-mode inductance of only 0.2 x lp, which puts
+* the even-mode resonance with the drain capacitance near 7 GHz. With kpp = 0.1 it sat at
+* 2.3 GHz, and the first cycle after a code step lifted one drain to 5.6 V at ff_hot.
+.param kpp = 0.8
+.param ktt = 0.1
+* 0.74 in the 40-nm network, raised for efficiency at 2.7 GHz
+.param kps = {0.77*sqrt((1 + kpp)/2)}
+* as in the 40-nm network
+.param kst = {0.51*sqrt((1 + ktt)/2)}
+* weak stray coupling, 0.29 in the 40-nm network
+.param kpt = {0.26*sqrt((1 + kpp)*(1 + ktt))/2}
+
+* wind the primary halves about the centre tap
+Lp1 d_p p1 {lp}
+Rp1 p1 vddh {6.283185307*fc*lp*(1 + kpp)/q}
+Lp2 vddh p2 {lp}
+Rp2 p2 d_n {6.283185307*fc*lp*(1 + kpp)/q}
+
+* wind the secondary
+Ls out s1 {ls}
+Rs s1 vss {6.283185307*fc*ls/q}
+
+* wind the tertiary halves about vss
+Lt1 t_p t1 {lt}
+Rt1 t1 vss {6.283185307*fc*lt*(1 + ktt)/q}
+Lt2 vss t2 {lt}
+Rt2 t2 t_n {6.283185307*fc*lt*(1 + ktt)/q}
+
+* couple the windings, dots on the first node of each inductor
+* Both halves of one winding couple equally to every other winding, so an even-mode drain current links nothing.
+Kpp Lp1 Lp2 {kpp}
+Ktt Lt1 Lt2 {ktt}
+Kps1 Lp1 Ls {kps}
+Kps2 Lp2 Ls {kps}
+Kst1 Lt1 Ls {kst}
+Kst2 Lt2 Ls {kst}
+Kpt11 Lp1 Lt1 {kpt}
+Kpt12 Lp1 Lt2 {kpt}
+Kpt21 Lp2 Lt1 {kpt}
+Kpt22 Lp2 Lt2 {kpt}
+
+* tune the drains, 1.49 pF each
+* With the devices' own 1.71 pF they bring the drain load to 34 ohms at -4 degrees at 2.2 GHz in state 1.
+Xcdp d_p vss cap_cmim w=31.4e-6 l=31.4e-6
+Xcdn d_n vss cap_cmim w=31.4e-6 l=31.4e-6
+
+* tune the output, 1.53 pF
+* It cancels the secondary leakage, and 10% less turns the 1.7 GHz load to 20 degrees.
+Xco out vss cap_cmim w=31.9e-6 l=31.9e-6
+
+* decouple the centre tap, 20 pF
+* It holds the centre tap within about 2 ohms of vss at the second harmonic, where the even-mode drain current returns.
+Xcc1 vddh vss cap_cmim w=57.7e-6 l=57.7e-6
+Xcc2 vddh vss cap_cmim w=57.7e-6 l=57.7e-6
+Xcc3 vddh vss cap_cmim w=57.7e-6 l=57.7e-6
+Xcc4 vddh vss cap_cmim w=57.7e-6 l=57.7e-6
+
+.ends output_network

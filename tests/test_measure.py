@@ -1,0 +1,577 @@
+# Brovane measurement tests
+
+import cmath
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure.py"
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import measure  # noqa: E402
+
+CARRIER = 2.2e9
+PERIOD = 1.0 / CARRIER
+LOAD = 50.0
+COLUMNS = ["time", "v(out)", "v(vddh)", "i(vvddh)", "v(vddl)", "i(vvddl)"]
+
+
+# Signal helpers
+
+def jittered_time(start, stop, step, seed):
+    """Steps drawn between half and one and a half of `step`."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.5 * step, 1.5 * step, int(2 * (stop - start) / step) + 16)
+    time = start + np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < stop]
+    return np.append(time, stop)
+
+
+def tone(time, phasor, frequency=CARRIER):
+    return (complex(phasor) * np.exp(2j * np.pi * frequency * time)).real
+
+
+def dbm_of(amplitude):
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * LOAD) / 1e-3)
+
+
+def write_data(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<16}" for name in names) + "\n")
+        np.savetxt(handle, table, fmt="% .12e")
+
+
+def write_run(folder, bench, plan, cycles=4, slot_cycles=6, points=100, seed=1, vcas_name="v(vcas)"):
+    """Lay each file's windows one after another, each in its own slot.
+
+    A plan entry gives name, file, code, state, phasor and optionally carrier_hz,
+    vddh_a, vddl_a and vcas (volts). Inside a slot the output is a steady tone and
+    the supplies are constant, with the window starting one cycle into the slot.
+    """
+    folder = Path(folder)
+    windows = []
+    by_file = {}
+    for entry in plan:
+        by_file.setdefault(entry["file"], []).append(entry)
+    for file, entries in by_file.items():
+        carrier = entries[0].get("carrier_hz", CARRIER)
+        period = 1.0 / carrier
+        slot = slot_cycles * period
+        time = jittered_time(0.0, slot * len(entries), period / points, seed)
+        columns = {name: np.zeros_like(time) for name in COLUMNS}
+        columns["time"] = time
+        with_vcas = any("vcas" in entry for entry in entries)
+        if with_vcas:
+            columns[vcas_name] = np.zeros_like(time)
+        for index, entry in enumerate(entries):
+            inside = (time >= index * slot) & (time < (index + 1) * slot)
+            if index == len(entries) - 1:
+                inside |= time >= index * slot
+            columns["v(out)"][inside] = tone(time[inside], entry["phasor"], carrier)
+            columns["v(vddh)"][inside] = 2.0
+            columns["i(vvddh)"][inside] = -entry.get("vddh_a", 0.1)
+            columns["v(vddl)"][inside] = 1.2
+            columns["i(vvddl)"][inside] = -entry.get("vddl_a", 0.01)
+            if with_vcas:
+                columns[vcas_name][inside] = entry.get("vcas", 0.0)
+            windows.append({
+                "name": entry["name"], "file": file, "code": entry["code"],
+                "state": entry["state"], "carrier_hz": carrier,
+                "start_s": index * slot + period, "cycles": cycles,
+            })
+        write_data(folder / file, columns)
+    schedule = folder / f"{bench}.json"
+    schedule.write_text(json.dumps({"bench": bench, "load_ohm": LOAD, "windows": windows}, indent=1))
+    return schedule
+
+
+def run_cli(*arguments, cwd=ROOT, signoff_dir=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), *map(str, arguments)],
+        cwd=cwd, env=environment, capture_output=True, text=True, timeout=120)
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def measured(code, state, phasor, vddh_w=0.2, vddl_w=0.012, carrier_hz=CARRIER, vcas=None):
+    window = measure.Window(
+        f"c{code}_s{state}_{round(carrier_hz / 1e6)}", "run.dat", code, state, carrier_hz, 0.0, 4)
+    return measure.Measurement(window, complex(phasor), vddh_w, vddl_w, vcas)
+
+
+# Lock-in
+
+def test_lockin_amplitude_phase_power():
+    amplitude, phase = 0.8, math.radians(37.0)
+    time = jittered_time(0.0, 20 * PERIOD, PERIOD / 100, seed=7)
+    value = 0.3 + amplitude * np.cos(2 * np.pi * CARRIER * time + phase)
+    value += 0.1 * np.cos(3 * 2 * np.pi * CARRIER * time + 1.0)
+    start = 3.3 * PERIOD + 17e-12
+    phasor = measure.lockin(time, value, CARRIER, start, 8)
+
+    assert abs(abs(phasor) / amplitude - 1.0) < 1e-3
+    assert abs(math.degrees(cmath.phase(phasor) - phase)) < 0.5
+    power = measure.dbm(measure.power_w(phasor, LOAD))
+    assert abs(power - dbm_of(amplitude)) < 0.01
+
+
+def test_lockin_sine_lags_cosine():
+    time = jittered_time(0.0, 10 * PERIOD, PERIOD / 100, seed=8)
+    phasor = measure.lockin(time, 0.5 * np.sin(2 * np.pi * CARRIER * time), CARRIER, 2 * PERIOD, 4)
+    assert abs(math.degrees(cmath.phase(phasor)) + 90.0) < 0.5
+    assert abs(abs(phasor) - 0.5) < 5e-4
+
+
+def test_lockin_reads_only_window():
+    start, cycles = 4 * PERIOD, 4
+    stop = start + cycles * PERIOD
+    time = np.union1d(jittered_time(0.0, 14 * PERIOD, PERIOD / 100, seed=9), [start, stop])
+    amplitude = np.where(time < start, 3.0, np.where(time > stop, 0.2, 1.0))
+    value = amplitude * np.cos(2 * np.pi * CARRIER * time)
+    phasor = measure.lockin(time, value, CARRIER, start, cycles)
+    assert abs(abs(phasor) - 1.0) < 2e-3
+
+    early = measure.lockin(time, value, CARRIER, start - PERIOD, cycles)
+    assert abs(early) > 1.3
+
+
+def test_lockin_refuses_partial_cycles():
+    time = np.linspace(0.0, 10 * PERIOD, 2001)
+    value = np.cos(2 * np.pi * CARRIER * time)
+    for cycles in (2.5, 0, -1, True, "4"):
+        with pytest.raises(measure.MeasureError, match="cycles"):
+            measure.lockin(time, value, CARRIER, 0.0, cycles)
+
+
+def test_schedule_refuses_partial_cycles(tmp_path):
+    schedule = write_run(tmp_path, "channel", [
+        {"name": "c255_s1", "file": "channel.dat", "code": 255, "state": 1, "phasor": 1.0}])
+    content = json.loads(schedule.read_text())
+    content["windows"][0]["cycles"] = 3.5
+    schedule.write_text(json.dumps(content))
+    result = run_cli("channel", "--schedule", schedule, "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "c255_s1" in result.stderr and "cycles" in result.stderr
+
+
+# Supply power
+
+def test_supply_power_uses_ngspice_sign():
+    time = jittered_time(0.0, 5 * PERIOD, PERIOD / 50, seed=3)
+    voltage = np.full_like(time, 2.0)
+    delivering = np.full_like(time, -0.05)
+    assert abs(measure.supply_power(time, voltage, delivering, PERIOD, 4 * PERIOD) - 0.1) < 1e-12
+    assert abs(measure.supply_power(time, voltage, -delivering, PERIOD, 4 * PERIOD) + 0.1) < 1e-12
+
+
+def test_supply_power_of_window_only():
+    time = np.union1d(jittered_time(0.0, 8 * PERIOD, PERIOD / 64, seed=4), [2 * PERIOD, 6 * PERIOD])
+    current = np.where((time >= 2 * PERIOD) & (time <= 6 * PERIOD), -0.05, -0.5)
+    power = measure.supply_power(time, np.full_like(time, 1.2), current, 2 * PERIOD, 6 * PERIOD)
+    assert abs(power - 0.06) < 1e-12
+
+
+# Channel staircase
+
+def staircase(steps, offset=0.004 + 0.002j, angle_deg=-25.0):
+    """Phasors of codes 0, 16, ..., 240, 255 along one direction."""
+    direction = cmath.exp(1j * math.radians(angle_deg))
+    return offset + direction * np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def channel_set(phasors, state=1, other_full=None, vddh_w=None):
+    vddh_w = vddh_w or {}
+    result = [measured(code, state, phasor, vddh_w=vddh_w.get((code, state), 0.2))
+              for code, phasor in zip(measure.STAIRCASE_CODES, phasors)]
+    other = 1 - state
+    other_phasor = phasors[-1] * 0.9 if other_full is None else other_full
+    result.append(measured(255, other, other_phasor, vddh_w=vddh_w.get((255, other), 0.2)))
+    return result
+
+
+def test_step_ratio_one_small_step():
+    steps = np.full(16, 15.75 / 15)
+    steps[6] = 0.25
+    ratios = measure.step_ratios(staircase(steps * 0.1))
+    assert abs(ratios.min() - 0.25) < 1e-9
+    assert int(ratios.argmin()) == 6
+
+    figures = measure.channel_figures(channel_set(staircase(steps * 0.1)), LOAD)
+    assert abs(figures["step_ratio_min"] - 0.25) < 1e-9
+
+
+def test_step_ratio_reversed_step():
+    steps = np.full(16, 16.5 / 15)
+    steps[11] = -0.5
+    figures = measure.channel_figures(channel_set(staircase(steps * 0.1)), LOAD)
+    assert abs(figures["step_ratio_min"] + 0.5) < 1e-9
+
+
+def test_step_ratio_counts_only_the_projection():
+    phasors = staircase(np.full(16, 0.1), angle_deg=0.0)
+    phasors[9] += 0.3j
+    ratios = measure.step_ratios(phasors)
+    assert np.allclose(ratios, 1.0, atol=1e-9)
+
+
+@pytest.mark.parametrize("better_state", [0, 1])
+def test_channel_picks_better_state(better_state):
+    phasors = staircase(np.full(16, 0.1))
+    full = phasors[-1]
+    other_full = full * (1.25 if better_state == 0 else 0.8)
+    vddh_w = {(255, 1): 0.25, (255, 0): 0.4}
+    figures = measure.channel_figures(channel_set(phasors, 1, other_full, vddh_w), LOAD)
+
+    best = full if better_state == 1 else other_full
+    best_vddh = vddh_w[(255, better_state)]
+    best_power = abs(best) ** 2 / (2 * LOAD)
+    assert abs(figures["pout_dbm"] - dbm_of(abs(best))) < 1e-9
+    assert abs(figures["de_pct"] - 100 * best_power / best_vddh) < 1e-9
+    assert abs(figures["ptotal_mw"] - 1e3 * (best_vddh + 0.012)) < 1e-9
+    zero_power = abs(phasors[0]) ** 2 / (2 * LOAD)
+    assert abs(figures["code0_dbc"] - 10 * math.log10(zero_power / best_power)) < 1e-9
+
+
+def test_channel_code128_efficiency_and_curve():
+    phasors = staircase(np.full(16, 0.1))
+    measurements = channel_set(phasors, vddh_w={(128, 1): 0.05})
+    figures = measure.channel_figures(measurements, LOAD)
+    middle = phasors[8]
+    assert abs(figures["de128_pct"] - 100 * abs(middle) ** 2 / (2 * LOAD) / 0.05) < 1e-9
+    for code, phasor in zip(measure.STAIRCASE_CODES, phasors):
+        assert abs(figures[f"pout_{code}_dbm"] - dbm_of(abs(phasor))) < 1e-9
+
+
+def test_channel_needs_every_code():
+    measurements = channel_set(staircase(np.full(16, 0.1)))
+    without_128 = [m for m in measurements if m.window.code != 128]
+    with pytest.raises(measure.MeasureError, match="code 128"):
+        measure.channel_figures(without_128, LOAD)
+    without_other = [m for m in measurements if m.window.state == 1]
+    with pytest.raises(measure.MeasureError, match="code 255 in state 0"):
+        measure.channel_figures(without_other, LOAD)
+
+
+# DNL
+
+LSB = 0.01
+
+
+def dnl_set(phasor_by_code, state=0, vcas=None):
+    vcas = vcas or {}
+    return [measured(code, state, phasor, vcas=vcas.get(code)) for code, phasor in phasor_by_code.items()]
+
+
+def dnl_codes():
+    return [0] + [code for segment in range(1, 16) for code in (16 * segment - 1, 16 * segment)]
+
+
+def clean_phasors(angle_deg=40.0, offset=0.0015 - 0.0007j):
+    direction = cmath.exp(1j * math.radians(angle_deg))
+    return {code: offset + direction * LSB * code for code in dnl_codes()}
+
+
+def test_dnl_clean_staircase():
+    figures = measure.dnl_figures(dnl_set(clean_phasors()), LOAD)
+    assert figures["dnl_max_lsb"] < 1e-6
+
+
+def test_dnl_carry_of_one_and_a_half():
+    phasors = clean_phasors()
+    direction = cmath.exp(1j * math.radians(40.0))
+    phasors[111] = phasors[112] - 1.5 * LSB * direction
+    figures = measure.dnl_figures(dnl_set(phasors), LOAD)
+    assert abs(figures["dnl_max_lsb"] - 0.5) < 1e-9
+    assert figures["dnl_worst_code"] == 112
+    assert dict(measure.carry_dnl(phasors))[112] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_dnl_reversed_carry():
+    phasors = {code: LSB * code for code in dnl_codes()}
+    phasors[79] = phasors[64] + 17 * LSB
+    assert phasors[80] - phasors[79] == pytest.approx(-LSB)
+    dnl = dict(measure.carry_dnl(phasors))
+    assert dnl[80] == pytest.approx(-2.0, abs=1e-9)
+
+    magnitude_only = abs(phasors[80] - phasors[79]) / (abs(phasors[80] - phasors[64]) / 16) - 1
+    assert abs(magnitude_only) < 1e-9
+    figures = measure.dnl_figures(dnl_set(phasors), LOAD)
+    assert figures["dnl_max_lsb"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["dnl_worst_code"] == 80
+
+
+def test_dnl_phase_only_carry():
+    phasors = {code: 0.2 + LSB * code for code in dnl_codes()}
+    top = phasors[192]
+    rotation = 2 * math.asin(LSB / (2 * top))
+    phasors[191] = top * cmath.exp(1j * rotation)
+    assert abs(phasors[192] - phasors[191]) == pytest.approx(LSB)
+
+    expected = top * (1 - math.cos(rotation)) / LSB - 1
+    dnl = dict(measure.carry_dnl(phasors))
+    assert dnl[192] == pytest.approx(expected, abs=1e-9)
+    assert dnl[192] < -0.9
+    figures = measure.dnl_figures(dnl_set(phasors), LOAD)
+    assert figures["dnl_worst_code"] == 192
+    assert figures["dnl_max_lsb"] > 0.9
+
+
+@pytest.mark.parametrize("first, second, worst_code, worst", [
+    (0.3, -0.4, 144, 0.4),
+    (0.4, -0.3, 48, 0.4),
+])
+def test_dnl_worst_carry(first, second, worst_code, worst):
+    phasors = clean_phasors(angle_deg=0.0, offset=0.0)
+    phasors[47] = phasors[48] - (1 + first) * LSB
+    phasors[143] = phasors[144] - (1 + second) * LSB
+    figures = measure.dnl_figures(dnl_set(phasors), LOAD)
+    assert figures["dnl_worst_code"] == worst_code
+    assert figures["dnl_max_lsb"] == pytest.approx(worst, abs=1e-9)
+
+
+def test_dnl_cascode_pair():
+    vcas = {code: 0.9 + 1e-4 * code for code in dnl_codes()}
+    vcas[175] = vcas[176] + 0.012
+    figures = measure.dnl_figures(dnl_set(clean_phasors(), vcas=vcas), LOAD)
+    assert figures["vcas_pair_mv"] == pytest.approx(12.0, abs=1e-9)
+    assert "vcas_pair_mv" not in measure.dnl_figures(dnl_set(clean_phasors()), LOAD)
+
+
+# Band
+
+BAND_MHZ = (1700, 1900, 2100, 2200, 2300, 2500, 2700)
+
+
+def band_set(levels):
+    """levels maps (MHz, state) to dBm."""
+    result = []
+    for (mhz, state), level in levels.items():
+        amplitude = math.sqrt(2 * LOAD * 1e-3 * 10 ** (level / 10))
+        result.append(measured(255, state, amplitude, carrier_hz=mhz * 1e6))
+    return result
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_band_ripple(swap):
+    high = {1700: 15.0, 1900: 16.2, 2100: 17.0, 2200: 10.0, 2300: 16.9, 2500: 16.0, 2700: 15.4}
+    low = {1700: 16.5, 1900: 16.8, 2100: 16.1, 2200: 9.0, 2300: 15.0, 2500: 14.0, 2700: 13.0}
+    states = (1, 0) if swap else (0, 1)
+    levels = {}
+    for mhz in BAND_MHZ:
+        levels[(mhz, states[0])] = high[mhz]
+        levels[(mhz, states[1])] = low[mhz]
+    figures = measure.band_figures(band_set(levels), LOAD)
+
+    best = {mhz: max(high[mhz], low[mhz]) for mhz in BAND_MHZ}
+    assert figures["ripple_db"] == pytest.approx(17.0 - 15.4, abs=1e-9)
+    for mhz in BAND_MHZ:
+        assert figures[f"best_{mhz}_dbm"] == pytest.approx(best[mhz], abs=1e-9)
+        assert figures[f"p_{mhz}_s{states[0]}_dbm"] == pytest.approx(high[mhz], abs=1e-9)
+        assert figures[f"p_{mhz}_s{states[1]}_dbm"] == pytest.approx(low[mhz], abs=1e-9)
+
+
+def test_band_needs_both_states():
+    levels = {(mhz, state): 16.0 for mhz in BAND_MHZ for state in (0, 1)}
+    del levels[(2500, 1)]
+    with pytest.raises(measure.MeasureError, match="2500 MHz in state 1"):
+        measure.band_figures(band_set(levels), LOAD)
+    levels[(2500, 1)] = 16.0
+    del levels[(2200, 0)]
+    assert "best_2200_dbm" in measure.band_figures(band_set(levels), LOAD)
+
+
+# Command line, whole benches
+
+def channel_plan(state=1):
+    phasors = staircase(np.full(16, 0.11), angle_deg=30.0)
+    plan = [{"name": f"c{code}_s{state}", "file": "channel.dat", "code": code, "state": state,
+             "phasor": phasor, "vddh_a": 0.05 + 0.0005 * code}
+            for code, phasor in zip(measure.STAIRCASE_CODES, phasors)]
+    plan.append({"name": f"c255_s{1 - state}", "file": "channel.dat", "code": 255,
+                 "state": 1 - state, "phasor": phasors[-1] * 0.8, "vddh_a": 0.15})
+    return plan, phasors
+
+
+def test_cli_channel(tmp_path):
+    plan, phasors = channel_plan()
+    schedule = write_run(tmp_path, "channel", plan)
+    figures = figures_of(run_cli("channel", "--schedule", schedule, "--dir", tmp_path))
+
+    full = abs(phasors[-1])
+    full_power = full ** 2 / (2 * LOAD)
+    vddh_full = 2.0 * (0.05 + 0.0005 * 255)
+    assert figures["pout_dbm"] == pytest.approx(dbm_of(full), abs=0.01)
+    assert figures["de_pct"] == pytest.approx(100 * full_power / vddh_full, rel=3e-3)
+    assert figures["ptotal_mw"] == pytest.approx(1e3 * (vddh_full + 1.2 * 0.01), rel=1e-6)
+    assert figures["code0_dbc"] == pytest.approx(20 * math.log10(abs(phasors[0]) / full), abs=0.05)
+    assert figures["step_ratio_min"] == pytest.approx(1.0, abs=0.01)
+    assert figures["pout_128_dbm"] == pytest.approx(dbm_of(abs(phasors[8])), abs=0.01)
+
+
+def test_cli_default_paths(tmp_path):
+    plan, _ = channel_plan(state=0)
+    data = tmp_path / "run"
+    stimulus = tmp_path / "benches" / "stimulus"
+    data.mkdir()
+    stimulus.mkdir(parents=True)
+    shutil.move(write_run(data, "channel", plan), stimulus / "channel.json")
+    figures = figures_of(run_cli("channel", cwd=tmp_path, signoff_dir=data))
+    assert "pout_dbm" in figures and "pout_240_dbm" in figures
+
+
+@pytest.mark.parametrize("vcas_name", ["v(vcas)", "v(xdut.vcas)"])
+def test_cli_dnl(tmp_path, vcas_name):
+    phasors = clean_phasors(angle_deg=20.0)
+    phasors[207] = phasors[208] - 1.3 * LSB * cmath.exp(1j * math.radians(20.0))
+    plan = [{"name": f"c{code}", "file": "dnl.dat", "code": code, "state": 1, "phasor": phasor,
+             "vcas": 0.8 + (0.02 if code == 96 else 0.0)}
+            for code, phasor in phasors.items()]
+    schedule = write_run(tmp_path, "dnl", plan, vcas_name=vcas_name)
+    figures = figures_of(run_cli("dnl", "--schedule", schedule, "--dir", tmp_path))
+    assert figures["dnl_max_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert figures["dnl_worst_code"] == 208
+    assert figures["vcas_pair_mv"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_cli_band(tmp_path):
+    plan = []
+    for index, mhz in enumerate(BAND_MHZ):
+        for state in (0, 1):
+            amplitude = 1.5 + 0.05 * index * (1 if state else -1)
+            plan.append({"name": f"f{mhz}_s{state}", "file": f"band_{mhz}_s{state}.dat",
+                         "code": 255, "state": state, "phasor": amplitude, "carrier_hz": mhz * 1e6})
+    schedule = write_run(tmp_path, "band", plan)
+    figures = figures_of(run_cli("band", "--schedule", schedule, "--dir", tmp_path))
+    assert figures["best_1700_dbm"] == pytest.approx(dbm_of(1.5), abs=0.01)
+    assert figures["p_2700_s0_dbm"] == pytest.approx(dbm_of(1.5 - 0.3), abs=0.01)
+    assert figures["ripple_db"] == pytest.approx(dbm_of(1.8) - dbm_of(1.5), abs=0.01)
+
+
+# Bad inputs
+
+def expect_failure(result, *fragments):
+    assert result.returncode != 0, result.stdout
+    assert result.stdout == ""
+    for fragment in fragments:
+        assert fragment in result.stderr, result.stderr
+
+
+def case_run(tmp_path, name):
+    """Schedule one window on a data file in tmp_path."""
+    schedule = tmp_path / "channel.json"
+    window = {"name": "c255_s1", "file": name, "code": 255, "state": 1,
+              "carrier_hz": CARRIER, "start_s": 0.0, "cycles": 1}
+    schedule.write_text(json.dumps({"bench": "channel", "load_ohm": LOAD, "windows": [window]}))
+    return run_cli("channel", "--schedule", schedule, "--dir", tmp_path)
+
+
+def test_bad_missing_file(tmp_path):
+    plan, _ = channel_plan()
+    schedule = write_run(tmp_path, "channel", plan)
+    (tmp_path / "channel.dat").unlink()
+    expect_failure(run_cli("channel", "--schedule", schedule, "--dir", tmp_path),
+                   "channel.dat", "not found")
+
+
+@pytest.mark.parametrize("case, fragments", [
+    ("missing_column.dat", ["missing_column.dat:1:", "missing column i(vvddl)"]),
+    ("garbled_row.dat", ["garbled_row.dat:5:", "non-numeric", "2.0000x000e+00"]),
+    ("short_row.dat", ["short_row.dat:6:", "4 values", "6 columns"]),
+    ("nan_value.dat", ["nan_value.dat:7:", "v(out) is nan"]),
+    ("time_stalls.dat", ["time_stalls.dat:8:", "does not rise"]),
+    ("empty.dat", ["empty.dat", "empty file"]),
+])
+def test_bad_data_file(tmp_path, case, fragments):
+    shutil.copy(CASES / case, tmp_path / case)
+    expect_failure(case_run(tmp_path, case), *fragments)
+
+
+def test_bad_header_without_names(tmp_path):
+    lines = (CASES / "short.dat").read_text().splitlines()[1:]
+    (tmp_path / "nonames.dat").write_text("\n".join(lines) + "\n")
+    expect_failure(case_run(tmp_path, "nonames.dat"), "nonames.dat:1:", "wr_vecnames")
+
+
+def test_bad_repeated_time_column(tmp_path):
+    lines = (CASES / "short.dat").read_text().splitlines()
+    header = lines[0].split()
+    body = [row.split() for row in lines[1:]]
+    (tmp_path / "twotimes.dat").write_text(
+        " ".join(header + ["time"]) + "\n" + "\n".join(" ".join(row + [row[0]]) for row in body) + "\n")
+    expect_failure(case_run(tmp_path, "twotimes.dat"), "column time appears more than once",
+                   "wr_singlescale")
+
+
+def test_bad_window_outside_data(tmp_path):
+    shutil.copy(CASES / "short.dat", tmp_path / "short.dat")
+    result = run_cli("channel", "--schedule", CASES / "outside.json", "--dir", tmp_path)
+    expect_failure(result, "window c255_s1", "outside", "short.dat")
+
+
+def test_bad_window_before_data(tmp_path):
+    plan, _ = channel_plan()
+    schedule = write_run(tmp_path, "channel", plan)
+    content = json.loads(schedule.read_text())
+    content["windows"][3]["start_s"] = -1e-9
+    schedule.write_text(json.dumps(content))
+    expect_failure(run_cli("channel", "--schedule", schedule, "--dir", tmp_path),
+                   f"window {content['windows'][3]['name']}", "outside")
+
+
+def test_bad_missing_code(tmp_path):
+    plan, _ = channel_plan()
+    plan = [entry for entry in plan if entry["code"] != 224]
+    schedule = write_run(tmp_path, "channel", plan)
+    expect_failure(run_cli("channel", "--schedule", schedule, "--dir", tmp_path),
+                   "no window at code 224 in state 1")
+
+
+def test_bad_missing_dnl_carry(tmp_path):
+    plan = [{"name": f"c{code}", "file": "dnl.dat", "code": code, "state": 0, "phasor": phasor}
+            for code, phasor in clean_phasors().items() if code != 127]
+    schedule = write_run(tmp_path, "dnl", plan)
+    expect_failure(run_cli("dnl", "--schedule", schedule, "--dir", tmp_path),
+                   "no window at code 127 in state 0")
+
+
+def test_bad_missing_band_point(tmp_path):
+    plan = [{"name": f"f{mhz}_s{state}", "file": f"band_{mhz}_s{state}.dat", "code": 255,
+             "state": state, "phasor": 1.5, "carrier_hz": mhz * 1e6}
+            for mhz in BAND_MHZ for state in (0, 1) if (mhz, state) != (1900, 0)]
+    schedule = write_run(tmp_path, "band", plan, cycles=2, slot_cycles=3, points=40)
+    expect_failure(run_cli("band", "--schedule", schedule, "--dir", tmp_path),
+                   "no code-255 window at 1900 MHz in state 0")
+
+
+def test_bad_schedule_for_other_bench(tmp_path):
+    plan, _ = channel_plan()
+    schedule = write_run(tmp_path, "channel", plan)
+    expect_failure(run_cli("dnl", "--schedule", schedule, "--dir", tmp_path),
+                   "bench 'channel'", "not 'dnl'")
+
+
+def test_bad_no_data_folder():
+    expect_failure(run_cli("band"), "give --dir or set SIGNOFF_DIR")
+
+
