@@ -112,5 +112,6 @@ echo "eff_min_pct = $&effmin"
 echo "vsw_open_max_v = $&vswmax"
 echo "vct_closed_max_v = $&vctmax"
 echo "vct_open_max_v = $&vctmax0"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -104,6 +104,7 @@ echo "settle_ns = $&settle_ns"
 meas tran vcas_end avg v(vcas1) from=0.9u to=0.99u
 let vcas_ratio = vcas_end/vdd_final
 echo "vcas_ratio = $&vcas_ratio"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

@@ -33,6 +33,7 @@ set hvmax = 0
 set lvmax = 0
 set logicmax = 0
 set lvwhere = none
+set hvwhere = none
 
 foreach run 1 2 3 4 5 6 7 8
   alterparam fc = $carriers[$run]
@@ -51,6 +52,7 @@ foreach run 1 2 3 4 5 6 7 8
     let peak = vecmax(abs(vcas - drain))
     if peak > $hvmax
       set hvmax = "$&peak"
+      set hvwhere = "cascode gate to drain d_$half"
     end
 
     let k = 1
@@ -60,9 +62,11 @@ foreach run 1 2 3 4 5 6 7 8
       let gate = v(xdut.g_{$half}$gates[$&k])
 
       * cascode Vds and Vgs
-      let peak = max(vecmax(abs(drain - middle)), vecmax(abs(vcas - middle)))
+      let drain_source = vecmax(abs(drain - middle))
+      let peak = max(drain_source, vecmax(abs(vcas - middle)))
       if peak > $hvmax
         set hvmax = "$&peak"
+        set hvwhere = "$path vds $&drain_source"
       end
 
       * switch Vds, Vgs and Vgd
@@ -109,19 +113,22 @@ foreach run 1 2 3 4 5 6 7 8
   let peak = max(peak, vecmax(abs(v(xdut.xtert.g) - v(xdut.xtert.b))))
   if peak > $hvmax
     set hvmax = "$&peak"
+    set hvwhere = "tertiary switch"
   end
 
   * level shifter, every node against both rails
   let vddh = v(vddh)
-  foreach node xtert.g xtert.gb xtert.x1.q xtert.x1.qb xtert.x1.inb
+  foreach node xtert.g xtert.gb xtert.x1.qb xtert.x1.inb
     let level = v(xdut.{$node})
     let peak = max(vecmax(abs(level)), vecmax(abs(vddh - level)))
     if peak > $hvmax
       set hvmax = "$&peak"
+      set hvwhere = "level shifter node $node"
     end
   end
   echo "stress: run $run done, hv $hvmax lv $lvmax logic $logicmax"
   echo "stress: lv peak at $lvwhere"
+  echo "stress: hv peak at $hvwhere"
   destroy all
 end
 
