@@ -26,11 +26,13 @@ First review
        5 ohms of switch resistance a half gives 15.4 to 16.4 dBm, under
        the 16 dBm row once band-edge loss is counted.
      - high
-     - The load line was moved to a lower differential drain load. The
-       second review (S1) moved it again, to about 34 ohms with weaker
-       cells, to keep the last code step.
-     - ``output_power`` row at every corner, ``channel`` bench.
-       Status: RESULT_R1
+     - The drain load is 34 ohms at 2.2 GHz. The unit finger (4.2 um lv,
+       9.8 um hv) was set by a width sweep at tt within the 420 mW supply
+       row, because the cells turned out to be limited by the cascode's
+       current rather than by their on-resistance.
+     - ``output_power`` row, ``channel`` bench. Still open: 14.86 dBm at
+       ss_hot and 15.94 dBm at ss_cold, met at tt (20.19 dBm), ff_hot
+       and sf_cold.
    * - R2
      - 2.2 GHz sat on the crossover of the two tertiary states, so every
        2.2 GHz row was judged at a band edge.
@@ -46,8 +48,11 @@ First review
      - vcas from a divider, the drain peak held low by the weaker cells.
        The same node at ff_hot turned out to be the binding one for the
        lv switch (1.43 V at 0.84 x VDDH), so vcas is now 0.745 x VDDH.
-     - ``overstress_hv`` and ``overstress_lv`` rows at ff_hot, -40 and
-       85 C, ``stress`` bench with code 128. Status: RESULT_R3
+     - ``overstress_hv`` and ``overstress_lv`` rows, ``stress --corner
+       ff_hot --at temp=-40,85``. The lv row is met (1.275 V). The hv row
+       is still open at 4.80 V (cascode Vds at -40 C, worst at 1.7 GHz in
+       the high-band state), because the drain peak near 2 x VDDH meets a
+       cascode source that has not yet risen.
    * - R4
      - At ff with VDDL 1.32 V the cell driver's output overshoots its
        rail at every falling edge, so the lv switch Vgs exceeds 1.32 V.
@@ -57,7 +62,7 @@ First review
        60 mV, so the rail sits 64 to 80 mV below VDDL disabled and 93 to
        119 mV switching. The level shifter uses hv devices only.
      - ``overstress_lv`` row, ``stress`` bench including the code step
-       from 0 to 255. Status: RESULT_R4
+       from 0 to 255. Closed: 1.275 V at ff_hot and -40 C.
    * - R5
      - With 2.8 V across the open tertiary switch its Vgd reaches 3.60 V.
      - medium
@@ -95,7 +100,9 @@ First review
      - high
      - Every bench prints its own CPU seconds (``cpu_s``). The whole CI
        time is printed by ``.ci/run``.
-     - CI log. Status: RESULT_R10
+     - CI log. Measured on the schematic: 2000 CPU seconds for channel at
+       tt, 2160 for each dnl sample, 2060 for band and stress, so the CI
+       run is several benches of about 35 minutes side by side.
    * - R11
      - One 16-finger instance per MSB cell takes one L and W draw, so the
        DNL budget was optimistic.
@@ -127,11 +134,15 @@ Second review
        ss_hot and 0.15 at the fast corner, under the 0.25 of the
        function rows.
      - high
-     - Held. The unit finger was cut to 1.5 um lv and 3.5 um hv (about
-       4.5 ohms a half at tt) and the drain load lowered to about
-       34 ohms, so pi Ron / Rdiff is about 0.4 at tt.
-     - ``function_typical`` and ``function`` rows, ``channel`` bench
-       figure ``step_ratio_min``. Status: RESULT_S1
+     - Did not hold as simulated. With the plan's finger (5.5 um lv,
+       12.85 um hv) short runs of codes 240 and 255 gave a last step of
+       0.56 of the mean at tt and 0.38 at ff_hot, because the cascode
+       limits the cell current and the cells are not resistive switches.
+       The cells were still made smaller than the plan's (4.2 um and
+       9.8 um), for the supply power row.
+     - ``function_typical`` and ``function`` rows, ``channel`` bench.
+       Met: 0.592 at tt, 0.346 at ff_hot, 0.766 at sf_cold and 0.895 at
+       both slow corners.
    * - S2
      - The plan's DNL takes the magnitude of the carry step, so a carry
        that goes backwards by 0.5 to 1.5 LSB reads as a healthy step.
@@ -144,8 +155,8 @@ Second review
      - The cascode gate charge of the plan's cells sags vcas about 3.7 mV
        on 100 pF, and the dnl dwell is too short for the recovery.
      - medium
-     - Held for the plan's cells. With the smaller cells the one-MSB step
-       measured 0.5 to 1.5 mV on the cell bench (1.47 mV at ff_hot, over
-       the 1 mV aim). The dnl bench dwells 14 carrier cycles a code and
-       prints ``vcas_pair_mv``.
-     - ``dnl`` bench. Status: RESULT_S3
+     - The divider's Thevenin resistance is 40 ohms on 100 pF (4 ns). The
+       dnl bench dwells 14 carrier cycles a code and prints
+       ``vcas_pair_mv``, the vcas change between the paired readings.
+     - ``dnl`` bench at ss_cold: vcas_pair_mv 0.18 mV with both seeds and
+       dnl_max_lsb 0.196 and 0.231, so the row is met.

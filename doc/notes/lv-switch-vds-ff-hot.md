@@ -8,4 +8,4 @@ While a cell is off, its cascode works as a source follower and charges the midd
 
 ## Fix
 
-The cascode divider now sets vcas to 0.745 x VDDH (rppd 30 um wide, 6.02 um and 18.07 um long). The middle node of a disabled cell then sits near 1.22 V at ff_hot. The lower overdrive costs cascode current, which the wider unit finger makes up (see `unit-cell-current-limited.md`).
+The cascode divider now sets vcas to 0.745 x VDDH (rppd 30 um wide, 6.02 um and 18.07 um long). The stress bench then printed lv_max_v of 1.275 V at ff_hot and -40 C and 1.263 V at 85 C. The lower overdrive costs cascode current, which the wider unit finger makes up (see `unit-cell-current-limited.md`).

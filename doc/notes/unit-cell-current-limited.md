@@ -19,4 +19,4 @@ The finger width was swept at tt with the same short run (p255 and the 240-to-25
 | 3.0 | 4.5 / 10.5 um | 20.3 dBm | 330 / 85 mW | 32.2% | 0.71 |
 | 3.67 | 5.5 / 12.85 um | 21.0 dBm | 370 / 87 mW | 34.1% | 0.56 |
 
-The unit finger is now 4.2 um lv and 9.8 um hv (scale 2.8), which keeps the total supply power under the 420 mW row at tt with some margin. Cd in the output network was reduced from 2.58 pF to 1.49 pF to absorb the larger device capacitance (1.71 pF a drain, mean of on and off), which keeps the drain load of the AC design.
+The unit finger is now 4.2 um lv and 9.8 um hv (scale 2.8), which keeps the total supply power under the 420 mW row at tt (384.5 mW in the channel bench, with 20.19 dBm). Cd in the output network was reduced from 2.58 pF to 1.49 pF to absorb the larger device capacitance (1.71 pF a drain, mean of on and off), which keeps the drain load of the AC design.
