@@ -101,8 +101,9 @@ First review
      - Every bench prints its own CPU seconds (``cpu_s``). The whole CI
        time is printed by ``.ci/run``.
      - CI log. Measured on the schematic: 2000 CPU seconds for channel at
-       tt, 2160 for each dnl sample, 2060 for band and stress, so the CI
-       run is several benches of about 35 minutes side by side.
+       tt, 2160 for each dnl sample, 2060 for band and stress. The whole
+       ``make test`` run took 3198 s of wall time on 8 cores. Still open
+       for a 2-core machine, where it would take about three hours.
    * - R11
      - One 16-finger instance per MSB cell takes one L and W draw, so the
        DNL budget was optimistic.
@@ -141,7 +142,7 @@ Second review
        The cells were still made smaller than the plan's (4.2 um and
        9.8 um), for the supply power row.
      - ``function_typical`` and ``function`` rows, ``channel`` bench.
-       Met: 0.592 at tt, 0.346 at ff_hot, 0.766 at sf_cold and 0.895 at
+       Met: 0.592 at tt, 0.345 at ff_hot, 0.766 at sf_cold and 0.895 at
        both slow corners.
    * - S2
      - The plan's DNL takes the magnitude of the carry step, so a carry

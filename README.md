@@ -19,7 +19,7 @@ The design adapts the 40-nm DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital 
 
 ## Results
 
-Every figure below comes from the schematic (transistor level with estimated wire loads). No layout has been drawn yet, so no figure is extracted. The run that made each figure is named in the last column, and each was run as `signoff sim signoff/brovane.toml BENCH --corner CORNER` from this revision. The whole-corner verdict is the one `make test` prints.
+Every figure below comes from the schematic (transistor level with estimated wire loads). No layout has been drawn yet, so no figure is extracted. The paragraph under the table names the run behind each figure. The verdict over all corners is the one that `make test` prints.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -27,18 +27,18 @@ Every figure below comes from the schematic (transistor level with estimated wir
 | drain_efficiency | channel.de_pct | at least 25% | 34.9 | 20.1 | 24.1 | 36.5 | 37.0 | open |
 | code_zero | channel.code0_dbc | at most -40 dBc | -132.1 | -124.1 | -126.7 | -139.0 | -132.5 | met |
 | supply_power | channel.ptotal_mw | at most 420 mW at tt | 384.5 | | | | | met |
-| function_typical, function | channel.step_ratio_min | at least 0.25 | 0.592 | 0.895 | 0.895 | 0.346 | 0.766 | met |
+| function_typical, function | channel.step_ratio_min | at least 0.25 | 0.592 | 0.895 | 0.895 | 0.345 | 0.766 | met |
 | band_flatness | band.ripple_db | at most 1.0 dB at tt | 1.29 | | | | | open |
 | dnl | dnl.dnl_max_lsb | at most 0.5 LSB, ss_cold, 2 seeds | | | 0.196, 0.231 | | | met |
 | overstress_hv | stress.hv_max_v | at most 3.63 V, ff_hot at -40 and 85 C | | | | 4.80, 4.24 | | open |
 | overstress_lv | stress.lv_max_v | at most 1.32 V, ff_hot at -40 and 85 C | | | | 1.275, 1.263 | | met |
-| startup | startup.settle_ns | at most 100 ns | 26.5 | | | | | met |
+| startup | startup.settle_ns | at most 100 ns, VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V | 26.5 | 33.0 | 26.7 | 26.1 | 21.7 | met |
 | drain_efficiency_code128 (stretch) | channel.de128_pct | at least 15% at tt | 17.8 | | | | | met |
 | model_agreement, evm_256qam, encoder rows | | | | | | | | not built |
 
-The channel figures at tt, ss_hot, ss_cold and sf_cold come from `signoff sim signoff/brovane.toml channel --corner CORNER` on the final revision, those at ff_hot from the same bench one revision earlier, which differed only in the LSB cells' dummy gate load. The band figure is from `band --corner tt`, the DNL from `dnl --corner ss_cold` with its two fixed mismatch seeds, the stress figures from `stress --corner ff_hot --at temp=-40,85` and the start-up figure from `startup --corner tt` (worst of its four supply combinations). Every figure is from the schematic. The output network alone, from `network_ac --corner tt`, gives 34.2 ohms at -4.9 degrees at 2.2 GHz in the low-band state, 0.27 dB of ripple for a low-impedance drive and at least 64.4% passive efficiency.
+Every figure in the table comes from the `make test` run of this revision on a clean clone (`signoff run signoff/brovane.toml`, 53 minutes of wall time on 8 cores), and all are from the schematic. The DNL comes from the two fixed mismatch seeds at ss_cold, the stress figures from ff_hot at -40 and 85 C, and each start-up figure is the worst of its four supply combinations. The output network alone, from `signoff sim signoff/brovane.toml network_ac --corner tt`, gives 34.2 ohms at -4.9 degrees at 2.2 GHz in the low-band state, 0.27 dB of ripple for a low-impedance drive and at least 64.4% passive efficiency.
 
-At tt the full-code output in the low-band state is 20.19 dBm with 34.9% drain efficiency, 299 mW from VDDH and 85 mW from VDDL. Output power rises by about 6 dB for every doubling of the code up to code 64 and compresses above it (15.00 dBm at code 128), and the smallest step of the staircase is 0.59 of the mean step.
+At tt the full-code output is 20.19 dBm in the high-band state, which leads the low-band state (19.93 dBm) at 2.2 GHz, with 34.9% drain efficiency, 299 mW from VDDH and 85 mW from VDDL. Output power rises by about 6 dB for every doubling of the code up to code 64 and compresses above it (15.00 dBm at code 128), and the smallest step of the staircase is 0.59 of the mean step.
 
 ## Ports
 
