@@ -51,8 +51,9 @@ First review
      - ``overstress_hv`` and ``overstress_lv`` rows, ``stress --corner
        ff_hot --at temp=-40,85``. The lv row is met (1.275 V). The hv row
        is still open at 4.80 V (cascode Vds at -40 C, worst at 1.7 GHz in
-       the high-band state), because the drain peak near 2 x VDDH meets a
-       cascode source that has not yet risen.
+       the high-band state). The peak is the cascode's Vds, and its cause
+       (when in the cycle the drain peak meets a low cascode source) has
+       not been analysed yet.
    * - R4
      - At ff with VDDL 1.32 V the cell driver's output overshoots its
        rail at every falling edge, so the lv switch Vgs exceeds 1.32 V.

@@ -4,8 +4,8 @@ The dnl bench at ss_cold with two mismatch samples printed `dnl_max_lsb` of 0.62
 
 ## Cause
 
-The dummy gates that make up each LSB driver's load to 16 fingers were still drawn at the first-cut finger width of 1.5 um after the unit finger grew to 4.2 um. The LSB drivers were lightly loaded, so their local rails sat higher and their edges were faster, and their fingers were driven harder than those of the MSB cells. A DC probe showed the same current a finger for nf = 1, 2 and 4, which ruled out the cells themselves.
+The dummy gates that make up each LSB driver's load to 16 fingers were still drawn at the first-cut finger width of 1.5 um after the unit finger grew to 4.2 um. The LSB drivers were lightly loaded, which is expected to raise their local rails and sharpen their edges, so that their fingers are driven harder than those of the MSB cells. The rail levels themselves were not probed. Correcting the load removed the offset (see Fix). A DC probe showed the same current a finger for nf = 1, 2 and 4, which ruled out the cells themselves.
 
 ## Fix
 
-The dummy gates in `spice/cell_array.spice` are now 4.2 um a finger (33.6, 50.4, 58.8 and 63 um for the LSB cells of 8, 4, 2 and 1 fingers), so every driver sees the load of 16 real fingers.
+The dummy gates in `spice/cell_array.spice` are now 4.2 um a finger (33.6, 50.4, 58.8 and 63 um for the LSB cells of 8, 4, 2 and 1 fingers), so every driver sees the load of 16 real fingers. The dnl bench at ss_cold then printed 0.196 and 0.231 LSB for the two seeds.

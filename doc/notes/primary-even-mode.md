@@ -1,10 +1,10 @@
 # Drain kick in the first cycle after a code step
 
-A full-code run at ff_hot that started from code 0 lifted d_p to 5.6 V in its first carrier cycle, against 4.4 V in steady state, and the stress bench printed an hv peak above 5 V.
+A full-code run at ff_hot, started from its DC operating point with the clock beginning at t = 0, lifted d_p to 5.6 V in its first carrier cycle, against 4.4 V in steady state, and the stress bench printed an hv peak above 5 V.
 
 ## Cause
 
-The primary halves were coupled with kpp = 0.1, so a half saw nearly its whole inductance in even mode. With the drain capacitance this made an even-mode resonance near 2.3 GHz, inside the band. A code step puts a common-mode current step into the centre tap, which rang that resonance, and only the winding loss damped it.
+The primary halves were coupled with kpp = 0.1, so a half saw nearly its whole inductance in even mode. With the drain capacitance this made an even-mode resonance near 2.3 GHz, inside the band. Starting the cells at full code, as a code step also does, puts a common-mode current step into the centre tap, which rang that resonance, and only the winding loss damped it.
 
 ## Fix
 
