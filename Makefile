@@ -11,7 +11,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard $(CELL_DIR)/*.sch))))
 # xschem keeps only the last --tcl option, so both settings go in one.
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: main netlists stimulus stimulus-check unit-tests signoff test clean
+.PHONY: main netlists layout stimulus stimulus-check unit-tests signoff test clean
 .DEFAULT_GOAL := main
 
 PYTHON ?= python3
@@ -39,8 +39,28 @@ stimulus-check:
 unit-tests:
 	$(PYTHON) -m pytest -v tests
 
+# Draw every layout script in build/layout
+# Each script is run from build/layout and writes CELL.mag and CELL.gds there.
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUT_DIR := build/layout
+
+layout:
+	@mkdir -p $(LAYOUT_DIR)
+	@set -e; for cell in $(LAYOUTS); do \
+	  echo "drawing $$cell"; \
+	  rm -f $(LAYOUT_DIR)/$$cell.gds; \
+	  if ! (cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$$cell.tcl < /dev/null) \
+	      > $(LAYOUT_DIR)/$$cell.log 2>&1; then \
+	    tail -20 $(LAYOUT_DIR)/$$cell.log; echo "error: magic failed on $$cell"; exit 1; \
+	  fi; \
+	  if [ ! -s $(LAYOUT_DIR)/$$cell.gds ]; then tail -20 $(LAYOUT_DIR)/$$cell.log; echo "error: no GDS for $$cell"; exit 1; fi; \
+	done
+	@echo "layout: $(words $(LAYOUTS)) cells in $(LAYOUT_DIR)"
+
 # Judge every configuration, then print what is still open
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -48,10 +68,11 @@ signoff: netlists
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: netlists stimulus-check unit-tests signoff
+test: netlists layout stimulus-check unit-tests signoff
 
 # Netlist every cell as its own .subckt, one after another.
 # xschem is run from the cell folder because it looks up a placed symbol there.
+# The drawn blocks carry their children, so that LVS and the extracted view see one netlist each.
 # xschem writes a symbol's template parameters (nf=4) on the .subckt line only when it netlists the
 # cell as a child, so the top line gets them from the cell's own symbol here. A child's .subckt that
 # xschem appends (level_shifter in tertiary_switch) is dropped, since every cell has its own netlist.
@@ -78,7 +99,10 @@ netlists:
 	    echo "error: no .subckt $$cell in its netlist"; exit 1; \
 	  fi; \
 	done
-	@echo "netlists: $(words $(CELLS)) cells in $(NETLIST_DIR)"
+	@cat $(NETLIST_DIR)/tertiary_switch.spice $(NETLIST_DIR)/level_shifter.spice > $(NETLIST_DIR)/tertiary_switch.tmp
+	@mv $(NETLIST_DIR)/tertiary_switch.tmp $(NETLIST_DIR)/tertiary_switch.spice
+	@cat spice/cell_array.spice $(NETLIST_DIR)/unit_cell.spice > $(NETLIST_DIR)/cell_array.spice
+	@echo "netlists: $(words $(CELLS)) cells in $(NETLIST_DIR), with level_shifter in tertiary_switch and unit_cell in cell_array"
 
 clean:
 	rm -rf $(NETLIST_DIR)

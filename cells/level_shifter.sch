@@ -68,12 +68,6 @@ N 1140 -180 1140 -150 {lab=vss}
 T {pull-downs from vddl, 16u: at sf_cold with
 vddh 2.2 V the latch flips in 9 ns at 8u
 and no longer flips at 4u} 1270 -200 0 0 0.2 0.2 {}
-C {capa.sym} 560 0 0 0 {name=Cw_qb m=1 value=2f}
-N 560 -30 560 -50 {lab=qb}
-C {lab_pin.sym} 560 -50 0 1 {name=l19 sig_type=std_logic lab=qb}
-N 560 30 560 50 {lab=vss}
-C {lab_pin.sym} 560 50 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {wire estimate: latch node} 600 -30 0 0 0.2 0.2 {}
 T {outb buffer on vddh} 1660 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -360 0 0 {name=MB2 l=0.45u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1700 -390 1700 -410 {lab=vddh}

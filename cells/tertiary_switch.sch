@@ -60,19 +60,3 @@ N 1300 -10 1300 10 {lab=b}
 C {lab_pin.sym} 1300 10 0 1 {name=l18 sig_type=std_logic lab=b}
 T {bias, 1 kohm each: a and b sit at vddh while the switch is open
 and at vss while it is closed, so no node falls below ground} 600 40 0 0 0.2 0.2 {}
-C {capa.sym} 1700 -240 0 0 {name=Cw_a m=1 value=20f}
-N 1700 -270 1700 -290 {lab=a}
-C {lab_pin.sym} 1700 -290 0 1 {name=l19 sig_type=std_logic lab=a}
-N 1700 -210 1700 -190 {lab=vss}
-C {lab_pin.sym} 1700 -190 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {capa.sym} 1840 -240 0 0 {name=Cw_b m=1 value=20f}
-N 1840 -270 1840 -290 {lab=b}
-C {lab_pin.sym} 1840 -290 0 1 {name=l21 sig_type=std_logic lab=b}
-N 1840 -210 1840 -190 {lab=vss}
-C {lab_pin.sym} 1840 -190 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {capa.sym} 1980 -240 0 0 {name=Cw_g m=1 value=15f}
-N 1980 -270 1980 -290 {lab=g}
-C {lab_pin.sym} 1980 -290 0 1 {name=l23 sig_type=std_logic lab=g}
-N 1980 -210 1980 -190 {lab=vss}
-C {lab_pin.sym} 1980 -190 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {wire estimates: switch terminals and gate line} 1700 -150 0 0 0.2 0.2 {}

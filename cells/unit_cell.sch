@@ -32,9 +32,3 @@ C {lab_pin.sym} 20 90 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 20 40 20 70 {lab=vss}
 T {switch, 4.2u a finger at L 0.13u
 nf fingers, nf=4 by default} 150 20 0 0 0.2 0.2 {}
-C {capa.sym} 700 -160 0 0 {name=Cw_d m=1 value='nf*0.5f'}
-N 700 -190 700 -210 {lab=d}
-C {lab_pin.sym} 700 -210 0 1 {name=l8 sig_type=std_logic lab=d}
-N 700 -130 700 -110 {lab=vss}
-C {lab_pin.sym} 700 -110 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {wire estimate: drain strap, 0.5 fF a finger} 740 -190 0 0 0.2 0.2 {}

@@ -76,9 +76,4 @@ Xb2 d_p d_n g_p16 g_n16 vcas vss lsb4_cell
 Xb1 d_p d_n g_p17 g_n17 vcas vss lsb2_cell
 Xb0 d_p d_n g_p18 g_n18 vcas vss lsb1_cell
 
-* Estimated wire loads
-* Drain straps run the length of the array on thick metal, vcas under them.
-Cw_dp d_p vss 150f
-Cw_dn d_n vss 150f
-Cw_vcas vcas vss 100f
 .ends cell_array
