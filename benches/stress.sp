@@ -118,7 +118,7 @@ foreach run 1 2 3 4 5 6 7 8
 
   * level shifter, every node against both rails
   let vddh = v(vddh)
-  foreach node xtert.g xtert.gb xtert.x1.qb xtert.x1.inb
+  foreach node xtert.g xtert.gb xtert.x1_qb xtert.x1_inb
     let level = v(xdut.{$node})
     let peak = max(vecmax(abs(level)), vecmax(abs(vddh - level)))
     if peak > $hvmax
