@@ -249,6 +249,8 @@ def test_channel_picks_better_state(better_state):
     assert abs(figures["pout_dbm"] - dbm_of(abs(best))) < 1e-9
     assert abs(figures["de_pct"] - 100 * best_power / best_vddh) < 1e-9
     assert abs(figures["ptotal_mw"] - 1e3 * (best_vddh + 0.012)) < 1e-9
+    assert abs(figures["pvddh_mw"] - 1e3 * best_vddh) < 1e-9
+    assert abs(figures["pvddl_mw"] - 12.0) < 1e-9
     zero_power = abs(phasors[0]) ** 2 / (2 * LOAD)
     assert abs(figures["code0_dbc"] - 10 * math.log10(zero_power / best_power)) < 1e-9
 
@@ -424,6 +426,8 @@ def test_cli_channel(tmp_path):
     assert figures["pout_dbm"] == pytest.approx(dbm_of(full), abs=0.01)
     assert figures["de_pct"] == pytest.approx(100 * full_power / vddh_full, rel=3e-3)
     assert figures["ptotal_mw"] == pytest.approx(1e3 * (vddh_full + 1.2 * 0.01), rel=1e-6)
+    assert figures["pvddh_mw"] == pytest.approx(1e3 * vddh_full, rel=1e-6)
+    assert figures["pvddl_mw"] == pytest.approx(12.0, rel=1e-6)
     assert figures["code0_dbc"] == pytest.approx(20 * math.log10(abs(phasors[0]) / full), abs=0.05)
     assert figures["step_ratio_min"] == pytest.approx(1.0, abs=0.01)
     assert figures["pout_128_dbm"] == pytest.approx(dbm_of(abs(phasors[8])), abs=0.01)
