@@ -11,7 +11,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard $(CELL_DIR)/*.sch))))
 # xschem keeps only the last --tcl option, so both settings go in one.
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: main netlists layout stimulus stimulus-check unit-tests signoff test clean
+.PHONY: main netlists layout extract stimulus stimulus-check unit-tests signoff test clean
 .DEFAULT_GOAL := main
 
 PYTHON ?= python3
@@ -19,7 +19,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Run the channel at the typical corner and print its figures
-main: netlists
+main: netlists layout extract
 	$(SIGNOFF) sim signoff/brovane.toml channel --corner tt
 
 # Rewrite the bench schedules and sources
@@ -59,8 +59,15 @@ layout:
 	done
 	@echo "layout: $(words $(LAYOUTS)) cells in $(LAYOUT_DIR)"
 
+# Extract the drawn cell array and merge its fingers back into devices
+# Magic writes one device a finger, 1150 in all, which simulates five times slower
+# than the schematic's 268 devices with the same nets and capacitances.
+extract: netlists layout
+	@$(SIGNOFF) extract signoff/cell_array.toml cell_array
+	@$(PYTHON) tools/merge_fingers.py build/extracted/cell_array.spice build/extracted/cell_array_merged.spice
+
 # Judge every configuration, then print what is still open
-signoff: netlists layout
+signoff: netlists layout extract
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -68,7 +75,7 @@ signoff: netlists layout
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: netlists layout stimulus-check unit-tests signoff
+test: netlists layout extract stimulus-check unit-tests signoff
 
 # Netlist every cell as its own .subckt, one after another.
 # xschem is run from the cell folder because it looks up a placed symbol there.

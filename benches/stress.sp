@@ -57,8 +57,9 @@ foreach run 1 2 3 4 5 6 7 8
 
     let k = 1
     while k <= $#cells
-      set path = xdut.xarr.$cells[$&k].x{$half}$segments[$&k]
-      let middle = v({$path}.mid)
+      * The drawn array labels each segment's switch drain as xm3_xp1_mid.
+      set path = xdut.xarr.$cells[$&k]_x{$half}$segments[$&k]
+      let middle = v({$path}_mid)
       let gate = v(xdut.g_{$half}$gates[$&k])
 
       * cascode Vds and Vgs

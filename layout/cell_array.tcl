@@ -306,6 +306,21 @@ proc column_slot {row column} {
     return [list cell_array_segment [list [expr {min($column, $columns - 1 - $column)}] 0]]
 }
 
+# Name a segment's switch drain net after its schematic instance (xm3_xp1_mid)
+# MSB cell K takes columns K and (columns - 1 - K), segments 0 and 1 in row 0 and 2 and 3 in row 1.
+proc mid_name {half row column index} {
+    global quads columns lsb_gate
+    set gate [lindex [lindex [column_slot $row $column] [expr {$index + 1}]] 0]
+    switch -- [expr {$gate - $lsb_gate}] {
+        0 { return xb3_x${half}[expr {$row}]_mid }
+        1 { return xb2_x${half}0_mid }
+        2 { return xb1_x${half}0_mid }
+        3 { return xb0_x${half}0_mid }
+    }
+    set segment [expr {2 * $row + ($column >= $quads ? 1 : 0)}]
+    return xm${gate}_x${half}${segment}_mid
+}
+
 # Place the array
 # The p half lies above the differential axis (y = 0) and the n half is its mirror image.
 # Each MSB cell takes columns c and (columns - 1 - c) in both rows of a half, so that its
@@ -325,6 +340,18 @@ foreach half {p n} sign {1 -1} {
             place $name $x $y0 $orientation
             foreach stub [lrange $content 1 end] {
                 lappend stubs($half,[lindex $stub 0]) [list [expr {$x + [lindex $stub 1]}] $y0]
+            }
+
+            # Name the switch drain nets as in the schematic, for the stress probes
+            set index 0
+            foreach entry $slot_devices($name) {
+                lassign $entry device_x
+                set node [mid_name $half $row $column $index]
+                incr index
+                set label_x [expr {$x + $device_x}]
+                set label_y [expr {$y0 + $step * $mid}]
+                rect metal1 [expr {$label_x - 0.1}] [expr {$label_y - 0.1}] [expr {$label_x + 0.1}] [expr {$label_y + 0.1}]
+                label $node c metal1
             }
 
             # Drop the drain TopVia1
