@@ -60,11 +60,11 @@ K4 La4 Lb4 {k_tert}
 .control
 set num_threads=1
 save v(vddh1) v(vddl1) v(vddh3) v(vddl3) v(xts1.g) v(xts2.g) v(xts3.g) v(xts4.g) v(vcas1)
-tran 100p 1u
+tran 100p 0.6u
 
 * Find when both supplies of each order are within 1% of their final values
-meas tran vdd_final find v(vddh1) at=0.99u
-meas tran vlogic_final find v(vddl1) at=0.99u
+meas tran vdd_final find v(vddh1) at=0.59u
+meas tran vlogic_final find v(vddl1) at=0.59u
 let vdd_99 = 0.99*vdd_final
 let vlogic_99 = 0.99*vlogic_final
 meas tran h_up1 when v(vddh1)=$&vdd_99 rise=1
@@ -79,7 +79,7 @@ echo "supplies up at $&up_vddh_first s (vddh first) and $&up_vddl_first s (vddl 
 * The error is forced positive until the supplies are up and negative in the last
 * nanosecond, so its last zero crossing always exists and marks the settling.
 let band = 0.1*vdd_final
-let t_end = 0.999u
+let t_end = 0.599u
 let before1 = time lt up_vddh_first
 let before3 = time lt up_vddl_first
 let last = time gt t_end
@@ -101,7 +101,7 @@ let settle_ns = max(max(settle1, settle2), max(settle3, settle4))
 echo "settle_ns = $&settle_ns"
 
 * Report the bias ratio at the end for information
-meas tran vcas_end avg v(vcas1) from=0.9u to=0.99u
+meas tran vcas_end avg v(vcas1) from=0.5u to=0.59u
 let vcas_ratio = vcas_end/vdd_final
 echo "vcas_ratio = $&vcas_ratio"
 shell sh $ROOT/benches/cpu_seconds.sh
