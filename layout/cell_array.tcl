@@ -3,7 +3,7 @@
 # Set the schematic sizes
 set lv_width 4.2
 set lv_length 0.13
-set hv_width 9.8
+set hv_width 17.6
 set hv_length 0.45
 set segment_fingers 4
 set msb_cells 15

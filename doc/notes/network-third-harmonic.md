@@ -1,0 +1,18 @@
+# Third-harmonic drain impedance
+
+In the first network the third harmonic met nearly the same differential drain impedance as the fundamental (0.57 to 0.74 of it at 1.7 GHz, with the 2.31 pF devices). At the fast corner the third harmonic then added to the drain peak, which reached 5.3 to 5.7 V.
+
+## Cause
+
+Above its resonance the primary tank is set by the drain capacitance. With a drain load R and a loaded tank Q of QL = 2 pi f R C at the fundamental, where C is the differential capacitance (half of one drain's), the third harmonic sees about 3 / (8 QL) of R. The first network had 3.2 pF a drain in all, so QL was about 0.6 at 1.7 GHz.
+
+## Fix
+
+The network now carries 6.4 pF a drain (Cd 4.05 pF on top of the devices' 2.31 pF). At 2.2 GHz in the closed state the third harmonic sees 7.8 ohms against a 38-ohm fundamental, a ratio of 0.20. The ratio rises towards the bottom of the band, where the drain load turns inductive, and it is highest at 1.7 GHz in the open state.
+
+| Frequency | 1.7 GHz | 1.9 GHz | 2.1 GHz | 2.2 GHz | 2.3 GHz | 2.5 GHz | 2.7 GHz |
+|---|---|---|---|---|---|---|---|
+| Ratio, closed state | 0.29 | 0.22 | 0.20 | 0.20 | 0.20 | 0.22 | 0.22 |
+| Ratio, open state | 0.33 | 0.25 | 0.22 | 0.22 | 0.22 | 0.23 | 0.24 |
+
+Note that the open state at 1.7 GHz is outside its band, so it is met only when band_sel is wrong. The searches that held it under 0.3 in both states all settled at kps 0.56 to 0.58 and 70 to 71% passive efficiency at 2.2 GHz, 5 points below the present network.
