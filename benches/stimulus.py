@@ -25,12 +25,18 @@ EDGE_S = 50e-12
 SOURCE_OHM = 200
 
 # Dwell of one code, in carrier cycles
-START_CYCLES = 8
-SETTLE_CYCLES = 8
-MEASURE_CYCLES = 4
-STATE_SETTLE_CYCLES = 44
-DNL_SETTLE_CYCLES = 10
-BAND_SETTLE_CYCLES = 16
+# Each count comes from a long-dwell run of its bench (16 settling and 4 measured
+# cycles a code): a 3-cycle settle moves the channel figures by under 0.01 dB, and
+# the state change needs 10 cycles for 0.002 dB. The first code of a carry pair
+# follows a step of 15 LSB fingers, while the carry itself moves the cascode gate
+# charge by one finger, so the pair's common settling error cancels in the carry.
+START_CYCLES = 4
+SETTLE_CYCLES = 3
+MEASURE_CYCLES = 2
+STATE_SETTLE_CYCLES = 10
+DNL_SETTLE_CYCLES = 8
+DNL_CARRY_SETTLE_CYCLES = 3
+BAND_SETTLE_CYCLES = 10
 
 BAND_POINTS_HZ = [1.7e9, 1.9e9, 2.1e9, 2.2e9, 2.3e9, 2.5e9, 2.7e9]
 
@@ -101,7 +107,8 @@ def dnl_schedule():
     codes = [0]
     for m in range(1, 16):
         codes += [16 * m - 1, 16 * m]
-    return [(code, 1, DNL_SETTLE_CYCLES, MEASURE_CYCLES) for code in codes]
+    return [(code, 1, DNL_CARRY_SETTLE_CYCLES if code % 16 == 0 and code else DNL_SETTLE_CYCLES,
+             MEASURE_CYCLES) for code in codes]
 
 
 def write_stepped(name, steps, title):

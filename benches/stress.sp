@@ -4,8 +4,8 @@ Brovane device stress at full code, code 128 and a code step
 * cell's lv switch sees its highest Vds), and a step from code 0 to 255 at
 * 2.2 GHz. Each peak is the largest |Vds|, |Vgs| or |Vgd| over the whole run.
 
-.param fc=2.2e9 bsel=1 code_a=255 code_b=255 tstep={10/fc}
-.param tstop={30/fc}
+.param fc=2.2e9 bsel=1 code_a=255 code_b=255 tstep={6/fc}
+.param tstop={20/fc}
 .include benches/fixture.spice
 .include benches/stimulus/step.inc
 

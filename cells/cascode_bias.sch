@@ -8,23 +8,24 @@ T {Brovane cascode bias} -560 -560 0 0 0.5 0.5 {}
 C {iopin.sym} -560 -420 0 0 {name=p1 lab=vddh}
 C {opin.sym} -560 -390 0 0 {name=p2 lab=vcas}
 C {iopin.sym} -560 -360 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -320 0 0 {name=RT w=30u l=6.02u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -320 0 0 {name=RT w=30u l=6.59u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -350 0 -370 {lab=vddh}
 C {lab_pin.sym} 0 -370 0 1 {name=l1 sig_type=std_logic lab=vddh}
 N 0 -290 0 -270 {lab=vcas}
 C {lab_pin.sym} 0 -270 0 1 {name=l2 sig_type=std_logic lab=vcas}
-T {about 55 ohm} 130 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -120 0 0 {name=RB w=30u l=18.07u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 60 ohm} 130 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -120 0 0 {name=RB w=30u l=17.48u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -150 0 -170 {lab=vcas}
 C {lab_pin.sym} 0 -170 0 1 {name=l3 sig_type=std_logic lab=vcas}
 N 0 -90 0 -70 {lab=vss}
 C {lab_pin.sym} 0 -70 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {about 160 ohm. Both resistors are 30u wide, so the
-contacts track and vcas is 0.745 x vddh at every corner.
-At 0.84 x vddh a disabled switch's Vds reached 1.43 V
-at ff_hot (the cascode source follows vcas less its
-hot threshold), so the ratio was lowered.
-The Thevenin 40 ohm keeps the recovery under 5 ns
+T {about 155 ohm. Both resistors are 30u wide, so the
+contacts track and vcas is 0.72 x vddh at every corner.
+An idle switch's drain sits at vcas less the cascode
+threshold, and the drawn array's drain-to-source
+wiring lifts it by about 0.09 V more at a burst start.
+At 0.745 x vddh that reached 1.35 V at ff, -40 C.
+The Thevenin 43 ohm keeps the recovery under 5 ns
 at the slow corners, 9.4 mA at 2 V.} 130 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=C1 model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 N 900 -230 900 -250 {lab=vcas}

@@ -11,7 +11,7 @@ C {opin.sym} -560 -360 0 0 {name=p3 lab=out}
 C {iopin.sym} -560 -330 0 0 {name=p4 lab=vddl}
 C {iopin.sym} -560 -300 0 0 {name=p5 lab=vss}
 T {NAND2 on vddl} -20 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MP1 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MP1 l=0.13u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -410 20 -430 {lab=vddl}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=vddl}
 N -20 -380 -40 -380 {lab=clk}
@@ -30,7 +30,7 @@ N 580 -350 580 -330 {lab=nx}
 C {lab_pin.sym} 580 -330 0 1 {name=l6 sig_type=std_logic lab=nx}
 N 580 -380 580 -410 {lab=vddl}
 T {en pull-up, static, minimum} 710 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MN1 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MN1 l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -230 20 -250 {lab=nx}
 C {lab_pin.sym} 20 -250 0 1 {name=l7 sig_type=std_logic lab=nx}
 N -20 -200 -40 -200 {lab=clk}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 -150 0 1 {name=l9 sig_type=std_logic lab=n1}
 N 20 -200 130 -200 {lab=vss}
 C {lab_pin.sym} 130 -200 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {clk pull-down, top of the stack} 150 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MN2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MN2 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -70 20 -90 {lab=n1}
 C {lab_pin.sym} 20 -90 0 1 {name=l11 sig_type=std_logic lab=n1}
 N -20 -40 -40 -40 {lab=en}
@@ -51,7 +51,7 @@ N 20 -40 20 -10 {lab=vss}
 T {en pull-down, twice the clk device, so the
 stack is fast without loading the clock line} 150 -60 0 0 0.2 0.2 {}
 T {Output inverter on the local rail} 1100 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -380 0 0 {name=MP3 l=0.13u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -380 0 0 {name=MP3 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1140 -410 1140 -430 {lab=rail}
 C {lab_pin.sym} 1140 -430 0 1 {name=l14 sig_type=std_logic lab=rail}
 N 1100 -380 1080 -380 {lab=nx}
@@ -59,10 +59,9 @@ C {lab_pin.sym} 1080 -380 0 0 {name=l15 sig_type=std_logic lab=nx}
 N 1140 -350 1140 -330 {lab=out}
 C {lab_pin.sym} 1140 -330 0 1 {name=l16 sig_type=std_logic lab=out}
 N 1140 -380 1140 -410 {lab=rail}
-T {near fanout 1 into 16 fingers and 20 fF: the
-40u/32u first cut cost 13 mW more VDDL at tt
-for 0.04 dB more output} 1270 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -200 0 0 {name=MN3 l=0.13u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rise 28 ps (20-80%) at ss_cold
+into 16 fingers and 20 fF} 1270 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -200 0 0 {name=MN3 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1140 -230 1140 -250 {lab=out}
 C {lab_pin.sym} 1140 -250 0 1 {name=l17 sig_type=std_logic lab=out}
 N 1100 -200 1080 -200 {lab=nx}
@@ -92,20 +91,10 @@ N 1680 -130 1680 -110 {lab=vss}
 C {lab_pin.sym} 1680 -110 0 1 {name=l25 sig_type=std_logic lab=vss}
 T {3 pF, ripple about 30 mV a cycle} 1810 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2240 -160 0 0 {name=RB w=2u l=14.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 2240 -190 2240 -210 {lab=bleed}
-C {lab_pin.sym} 2240 -210 0 1 {name=l26 sig_type=std_logic lab=bleed}
+N 2240 -190 2240 -210 {lab=rail}
+C {lab_pin.sym} 2240 -210 0 1 {name=l26 sig_type=std_logic lab=rail}
 N 2240 -130 2240 -110 {lab=vss}
 C {lab_pin.sym} 2240 -110 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {bleeder, about 1.9 kohm with its switch: the rail sits 5%
+T {bleeder, about 1.9 kohm: the rail sits 6%
 below vddl when disabled, so the overshoot
-peaks under 1.32 V at ff, -40 C} 2370 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2220 -380 0 0 {name=MPB l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2240 -410 2240 -430 {lab=rail}
-C {lab_pin.sym} 2240 -430 0 1 {name=l28 sig_type=std_logic lab=rail}
-N 2200 -380 2180 -380 {lab=en}
-C {lab_pin.sym} 2180 -380 0 0 {name=l29 sig_type=std_logic lab=en}
-N 2240 -350 2240 -330 {lab=bleed}
-C {lab_pin.sym} 2240 -330 0 1 {name=l30 sig_type=std_logic lab=bleed}
-N 2240 -380 2240 -410 {lab=rail}
-T {bleeder switch: off while the cell is enabled,
-when the driver's own current holds the rail down} 2370 -400 0 0 0.2 0.2 {}
+peaks at 1.295 V at ff, -40 C} 2370 -180 0 0 0.2 0.2 {}

@@ -3,7 +3,7 @@
 # Set the schematic sizes
 set lv_width 4.2
 set lv_length 0.13
-set hv_width 17.6
+set hv_width 9.8
 set hv_length 0.45
 set segment_fingers 4
 set msb_cells 15
@@ -13,8 +13,8 @@ set column_gap 1.0
 set mid_gap 1.2
 set tap_height 0.6
 set stub_width 0.3
-set track_width 0.28
-set track_pitch 0.56
+set track_width 0.2
+set track_pitch 0.92
 set track_margin 0.96
 set vcas_width 0.6
 set vcas_bar 1.0
@@ -404,10 +404,11 @@ foreach half {p n} sign {1 -1} {
         port_label g_$half$gate metal3 $bar_left [expr {$track - $track_width / 2}] [expr {$bar_left + 0.5}] [expr {$track + $track_width / 2}]
     }
 
-    # Guard the outer tracks with vss lines
-    # An outer track would otherwise see one neighbour in place of two, and some 18 fF less.
-    foreach index [list -1 $tracks] {
-        set guard [expr {$sign * ($row_0 + $track_margin + ($index + 0.5) * $track_pitch)}]
+    # Shield every gate track with vss lines
+    # Bare neighbouring tracks coupled 27 fF each, and a switching gate line then kicked its
+    # disabled neighbours: the carry DNL read -0.65 LSB on every carry of the extracted array.
+    for {set index 0} {$index <= $tracks} {incr index} {
+        set guard [expr {$sign * ($row_0 + $track_margin + $index * $track_pitch)}]
         rect metal3 $bar_left [expr {$guard - $track_width / 2}] $far [expr {$guard + $track_width / 2}]
         for {set column 0} {$column <= $columns} {incr column} {
             set x [expr {($column - $columns / 2.0) * $pitch}]

@@ -1,5 +1,7 @@
 # Output network for the load line
 
+This retune was made for a 19.6 um, later 17.6 um, cascode and was not adopted with it (doc/notes/slow-corner-knee-current.md). The first-cut network stays in spice/output_network.spice, and the values here are a record of the attempt.
+
 The network is tuned for the cells' load line at 2.2 GHz in the closed state (band_sel 1). It presents 38.4 ohms at -15 degrees between the drains, holds the third-harmonic drain impedance at 0.20 of the fundamental's, and passes 76.0% of the drain power to 50 ohms (network AC bench, tt).
 
 | Element | Value |
