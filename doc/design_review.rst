@@ -30,9 +30,9 @@ First review
        9.8 um hv) was set by a width sweep at tt within the 420 mW supply
        row, because the cells turned out to be limited by the cascode's
        current rather than by their on-resistance.
-     - ``output_power`` row, ``channel`` bench. Still open: 14.86 dBm at
-       ss_hot and 15.94 dBm at ss_cold, met at tt (20.19 dBm), ff_hot
-       and sf_cold.
+     - ``output_power`` row, ``channel`` bench. Still open: 13.76 dBm at
+       ss_hot and 14.76 dBm at ss_cold with the array extracted and vcas at
+       0.72 x VDDH, met at tt (19.76 dBm), ff_hot and sf_cold.
    * - R2
      - 2.2 GHz sat on the crossover of the two tertiary states, so every
        2.2 GHz row was judged at a band edge.
@@ -47,13 +47,14 @@ First review
      - high
      - vcas from a divider, the drain peak held low by the weaker cells.
        The same node at ff_hot turned out to be the binding one for the
-       lv switch (1.43 V at 0.84 x VDDH), so vcas is now 0.745 x VDDH.
+       lv switch (1.43 V at 0.84 x VDDH), so vcas went to 0.745 x VDDH,
+       and with the drawn array's wiring to 0.72 x VDDH.
      - ``overstress_hv`` and ``overstress_lv`` rows, ``stress --corner
-       ff_hot --at temp=-40,85``. The lv row is met (1.275 V). The hv row
-       is still open at 4.80 V (cascode Vds at -40 C, worst at 1.7 GHz in
-       the high-band state). The peak is the cascode's Vds, and its cause
-       (when in the cycle the drain peak meets a low cascode source) has
-       not been analysed yet.
+       ff_hot --at temp=-40,85``. The lv row is met (1.307 V, extracted).
+       The hv row is still open at 4.60 V (cascode Vds at -40 C). At
+       1.7 GHz in the high-band state the drain bottoms at 0 V for a long
+       part of the cycle and then peaks at 5 V with a third-harmonic
+       shoulder, while the switch drain sits near 0.9 V (C2).
    * - R4
      - At ff with VDDL 1.32 V the cell driver's output overshoots its
        rail at every falling edge, so the lv switch Vgs exceeds 1.32 V.
@@ -63,7 +64,7 @@ First review
        60 mV, so the rail sits 64 to 80 mV below VDDL disabled and 93 to
        119 mV switching. The level shifter uses hv devices only.
      - ``overstress_lv`` row, ``stress`` bench including the code step
-       from 0 to 255. Closed: 1.275 V at ff_hot and -40 C.
+       from 0 to 255. Closed: 1.307 V at ff_hot and -40 C, extracted.
    * - R5
      - With 2.8 V across the open tertiary switch its Vgd reaches 3.60 V.
      - medium
@@ -143,8 +144,8 @@ Second review
        The cells were still made smaller than the plan's (4.2 um and
        9.8 um), for the supply power row.
      - ``function_typical`` and ``function`` rows, ``channel`` bench.
-       Met: 0.592 at tt, 0.345 at ff_hot, 0.766 at sf_cold and 0.895 at
-       both slow corners.
+       Met: 0.666 at tt, 0.375 at ff_hot, 0.836 at sf_cold and 0.92 at
+       both slow corners, extracted.
    * - S2
      - The plan's DNL takes the magnitude of the carry step, so a carry
        that goes backwards by 0.5 to 1.5 LSB reads as a healthy step.
@@ -157,8 +158,144 @@ Second review
      - The cascode gate charge of the plan's cells sags vcas about 3.7 mV
        on 100 pF, and the dnl dwell is too short for the recovery.
      - medium
-     - The divider's Thevenin resistance is 40 ohms on 100 pF (4 ns). The
-       dnl bench dwells 14 carrier cycles a code and prints
-       ``vcas_pair_mv``, the vcas change between the paired readings.
-     - ``dnl`` bench at ss_cold: vcas_pair_mv 0.18 mV with both seeds and
-       dnl_max_lsb 0.196 and 0.231, so the row is met.
+     - The divider's Thevenin resistance is 43 ohms on 100 pF (4 ns). The
+       dnl bench dwells 10 carrier cycles on code 16m-1 and 5 on the
+       carry, and prints ``vcas_pair_mv``, the vcas change between the
+       paired readings.
+     - ``dnl`` bench at ss_cold, extracted: vcas_pair_mv 0.04 mV with
+       both seeds and dnl_max_lsb 0.320 and 0.341, so the row is met.
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was reviewed from its netlists, its CI run
+and its waveforms. The figures in the last column come from
+``signoff sim signoff/brovane.toml BENCH`` on this revision, with the cell
+array and the tertiary switch extracted, unless another source is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The cells act as current sources, so output and efficiency follow
+       the corner: 14.86 dBm and 20.1% at ss_hot, 21.64 dBm at ff_hot.
+     - high
+     - Not closed. ``doc/load_line.md`` holds the finger's load line at
+       six corners and the sizing runs. A 17.6 um cascode with smaller
+       drivers and a retuned network met the slow corner (17.96 dBm,
+       29.8% extracted) but gave up the function, overstress_lv and dnl
+       rows, so the first-cut cells stay.
+     - ``output_power`` and ``drain_efficiency`` rows, open: 13.76 dBm
+       and 18.2% at ss_hot.
+   * - C2
+     - The drain peak overstresses the cascode, in band as well, because
+       the third harmonic meets nearly the fundamental's drain impedance.
+     - high
+     - Not closed. A network retune held the third harmonic at 0.2 of the
+       fundamental with 6.3 pF a drain (``doc/notes/network-third-harmonic.md``)
+       but was made for the wider cascode and left with it. The lower vcas
+       (0.72 x VDDH) brought the cascode Vds from 4.80 to 4.60 V.
+     - ``overstress_hv`` row, open: 4.60 V at ff_hot and -40 C, 4.07 V at
+       85 C. ``network_ac`` prints the third-harmonic impedance in both
+       states at each band point.
+   * - C3
+     - The tertiary barely moves the band.
+     - medium
+     - Not closed. Two retunes of the network were searched for a
+       crossover of the two states between 2.1 and 2.3 GHz; the best
+       crossed at 2.7 GHz (``doc/notes/network-band-targets-conflict.md``).
+     - ``band_flatness`` row and ``band`` bench, which prints both states
+       at every point.
+   * - C4
+     - CI would not land on a 2-core machine (about 340 CPU-minutes).
+     - high
+     - Dwells cut by count of carrier cycles against long-dwell runs, the
+       start-up transient shortened to 600 ns, and the extracted array's
+       fingers merged back into devices, which runs five times faster.
+     - The CI log's CPU time and the README's CPU table.
+   * - C5
+     - VDDL power is mostly fixed overhead (27 mW of bleeders).
+     - low
+     - Tried and left: switching each bleeder off while its cell is
+       enabled saved 24 mW at tt but let the lv gate reach 1.333 V at a
+       burst start (``doc/notes/typical-supply-power.md``). The channel
+       bench prints VDDH and VDDL power apart.
+     - ``supply_power`` row, met: 362 mW at tt (VDDL 89 mW).
+   * - C6
+     - Code-zero figure has no coupling path.
+     - low
+     - No change to the bench. Supply, ground and substrate coupling are
+       not modelled, which the datasheet must state.
+     - ``code_zero`` row, met: -102.1 dBc at worst.
+   * - C7
+     - The upstream logic rings beyond its rails.
+     - low
+     - No change. The stress bench prints it.
+     - ``logic_lv_max_v``: 1.452 V at ff_hot and -40 C.
+   * - C8
+     - Wider cells reach the slow corner but break typical power and the
+       fast drain peak.
+     - high
+     - Confirmed with the drawn array: every set that met the slow corner
+       broke a met row (``doc/load_line.md``).
+     - ``doc/load_line.md``, runs A to M.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A resistive switch needs its drain bottom below the cascode knee.
+     - high
+     - Held. The ``load_line`` bench prints the knee at every corner
+       (0.63 V and 0.30 mA a finger at ss_hot), and the ss_hot drain
+       bottoms near 0.8 V, above it.
+     - ``load_line`` bench, ``doc/load_line.md``.
+   * - D2
+     - The ss_hot targets did not follow from the budget rows.
+     - high
+     - Held. No size met 16.5 dBm and 27% together with the rows already
+       met.
+     - ``output_power`` and ``drain_efficiency`` rows, open.
+   * - D3
+     - A 50% gate duty into a sinusoidal drain caps drain efficiency.
+     - high
+     - Tried: a 40% clock duty raised tt efficiency by 3 points and cost
+       1.6 dB and 1.9 points at ss_hot (``doc/load_line.md``, run E).
+     - ``drain_efficiency`` row, open.
+   * - D4
+     - Separate Rdiff and passive-efficiency budgets admit more than 1 dB
+       of ripple.
+     - medium
+     - ``network_ac`` prints the delivered power for a Thevenin and a
+       current drive at each band point. The first-cut network stays.
+     - ``band_flatness`` row.
+   * - D5
+     - The CPU budget had no mechanism.
+     - medium
+     - Dwells are counts of carrier cycles, checked against long-dwell
+       runs of the same benches (README).
+     - CI log, README CPU table.
+
+A later finding came from the drawn array itself. The 38 gate tracks ran
+side by side, 55 fF of each gate line coupled to its neighbours, and every
+carry read about -0.65 LSB (0.77 and 1.05 LSB on the two seeds). A vss
+shield now runs between every two tracks
+(``doc/notes/gate-track-coupling-dnl.md``), and the dnl row reads 0.320 and
+0.341 LSB. The array's drain-to-source wiring also lifts an idle switch
+drain at a burst start, which moved vcas to 0.72 x VDDH
+(``doc/notes/lv-overstress-burst-start.md``).

@@ -4,7 +4,7 @@ With the drawn cell array extracted, the dnl bench gave 0.77 and 1.05 LSB at ss_
 
 ## Cause
 
-A long-dwell run of the same extracted netlist (16 settling and 4 measured cycles a code, against 8 and 3 of the bench) gave the same carries within 0.05 LSB, so the dwell was not the cause. The extraction shows each gate line with 55 fF to the other gate lines and 8 fF to vss: the 38 gate tracks ran side by side on Metal3 at a 0.56 um pitch under the full row. A switching gate line kicks its disabled neighbours through that capacitance, so a code with many switching lines next to disabled MSB lines reads high, and the LSB side of every carry reads about 4% heavy. The same seed with every gate-to-gate capacitance moved to vss gave carries between +0.04 and -0.28 LSB.
+The same fault showed on the wider-cascode design, and a long-dwell run of that extracted netlist (16 settling and 4 measured cycles a code, against 8 and 3 of the bench) gave the same pattern, -0.64 to -0.75 LSB on every carry but the first, so the dwell was not the cause. The extraction shows each gate line with 55 fF to the other gate lines and 8 fF to vss: the 38 gate tracks ran side by side on Metal3 at a 0.56 um pitch under the full row. The same seed of the first-cut design with every gate-to-gate capacitance moved to vss gave carries between +0.04 and -0.28 LSB, so the coupling between gate lines is the cause. The likely path is that a switching gate line kicks its disabled neighbours, which then conduct briefly, but the runs only show the sum.
 
 ## Fix
 
