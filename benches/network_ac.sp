@@ -2,12 +2,13 @@ Brovane output network AC design
 .include spice/output_network.spice
 
 * set the point, the switch on-resistance and the device capacitance
-* cdev is the mean drain capacitance of one half at 2 V with its switch off and on, for the
-* 9.8 um cascode with its wire estimates, as the first network was designed.
+* cdev is the mean drain capacitance of one half at 2 V, for 255 fingers of 9.8 um cascode in
+* four-finger units (1.04 pF with the switch off and 1.24 pF on), and the drawn array's drain
+* wiring of 0.66 pF a half.
 .param fc = 2.2e9
 .param state = 1
 .param ron = 1.6
-.param cdev = 1.71p
+.param cdev = 1.80p
 .csparam rsource = {3.141592654*ron}
 
 * drive the drains from a differential Thevenin source
@@ -25,9 +26,9 @@ Xnet d_p d_n vddh out t_p t_n 0 output_network fc={fc}
 Rload out 0 50
 
 * close the tertiary, state is band_sel
-Xsw a gate b 0 sg13_hv_nmos w=400u l=0.45u ng=20
-Xcta t_p a cap_cmim w=50.3e-6 l=50.3e-6
-Xctb b t_n cap_cmim w=50.3e-6 l=50.3e-6
+Xsw a gate b 0 sg13_hv_nmos w=800u l=0.45u ng=40
+Xcta t_p a cap_cmim w=39.9e-6 l=39.9e-6
+Xctb b t_n cap_cmim w=39.9e-6 l=39.9e-6
 Xra a bias 0 rppd w=1e-6 l=3.62e-6
 Xrb b bias 0 rppd w=1e-6 l=3.62e-6
 Vgate gate 0 dc {state*vdd}

@@ -1,7 +1,7 @@
 Brovane start-up of the tertiary switch and cascode bias
 
 .param t_first=10n t_second=210n t_ramp=100n t_edge=200p
-.param l_tert=0.4n k_tert=0.6 r_tert={2*3.14159265*2.2g*l_tert/12}
+.param l_tert=1.03n k_tert=0.1 r_tert={2*3.14159265*2.2g*l_tert/12}
 
 * vddh first, band_sel 0
 Vh1 vddh1 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} {vdd})

@@ -27,15 +27,16 @@ SOURCE_OHM = 200
 # Dwell of one code, in carrier cycles
 # Each count comes from a long-dwell run of its bench (16 settling and 4 measured
 # cycles a code): a 3-cycle settle moves the channel figures by under 0.01 dB, and
-# the state change needs 10 cycles for 0.002 dB. The first code of a carry pair
-# follows a step of 15 LSB fingers, while the carry itself moves the cascode gate
-# charge by one finger, so the pair's common settling error cancels in the carry.
+# the state change needs 10 cycles for 0.002 dB. The carry window gets 6 cycles,
+# because the LSB cells that turn off at a carry keep drawing current while their
+# switch drains charge up, and a 3-cycle settle read every carry 0.04 to 0.07 LSB
+# less negative than the long run.
 START_CYCLES = 4
 SETTLE_CYCLES = 3
 MEASURE_CYCLES = 2
 STATE_SETTLE_CYCLES = 10
 DNL_SETTLE_CYCLES = 8
-DNL_CARRY_SETTLE_CYCLES = 3
+DNL_CARRY_SETTLE_CYCLES = 6
 BAND_SETTLE_CYCLES = 10
 
 BAND_POINTS_HZ = [1.7e9, 1.9e9, 2.1e9, 2.2e9, 2.3e9, 2.5e9, 2.7e9]

@@ -35,10 +35,10 @@ N 1300 -470 1300 -490 {lab=b}
 C {lab_pin.sym} 1300 -490 0 1 {name=l9 sig_type=std_logic lab=b}
 N 1300 -410 1300 -390 {lab=t_n}
 C {lab_pin.sym} 1300 -390 0 1 {name=l10 sig_type=std_logic lab=t_n}
-T {Ct halves, square, ct each (symbol parameter, 3.8p).
-3.8 pF halves set the low band with the output network,
+T {Ct halves, square, ct each (symbol parameter, 2.39p).
+2.39 pF halves set the low band with the output network,
 found by its AC design. The perimeter adds about 0.2%.} 600 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -240 0 0 {name=MSW l=0.45u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -240 0 0 {name=MSW l=0.45u w=800u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 920 -270 920 -290 {lab=a}
 C {lab_pin.sym} 920 -290 0 1 {name=l11 sig_type=std_logic lab=a}
 N 880 -240 860 -240 {lab=g}
@@ -47,7 +47,7 @@ N 920 -210 920 -190 {lab=b}
 C {lab_pin.sym} 920 -190 0 1 {name=l13 sig_type=std_logic lab=b}
 N 920 -240 1030 -240 {lab=vss}
 C {lab_pin.sym} 1030 -240 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {400u/0.45u, 20 fingers} 1050 -260 0 0 0.2 0.2 {}
+T {800u/0.45u, 40 fingers} 1050 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -40 0 0 {name=RA w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 600 -70 600 -90 {lab=gb}
 C {lab_pin.sym} 600 -90 0 1 {name=l15 sig_type=std_logic lab=gb}

@@ -50,8 +50,9 @@ First review
        lv switch (1.43 V at 0.84 x VDDH), so vcas went to 0.745 x VDDH,
        and with the drawn array's wiring to 0.72 x VDDH.
      - ``overstress_hv`` and ``overstress_lv`` rows, ``stress --corner
-       ff_hot --at temp=-40,85``. The lv row is met (1.307 V, extracted).
-       The hv row is still open at 4.60 V (cascode Vds at -40 C). At
+       ff_hot --at temp=-40,85``. The lv row is met (1.269 V, extracted).
+       The hv row is still open at 3.80 V (cascode Vds at -40 C). In the
+       first cut, at
        1.7 GHz in the high-band state the drain bottoms at 0 V for a long
        part of the cycle and then peaks at 5 V with a third-harmonic
        shoulder, while the switch drain sits near 0.9 V (C2).
@@ -64,7 +65,7 @@ First review
        60 mV, so the rail sits 64 to 80 mV below VDDL disabled and 93 to
        119 mV switching. The level shifter uses hv devices only.
      - ``overstress_lv`` row, ``stress`` bench including the code step
-       from 0 to 255. Closed: 1.307 V at ff_hot and -40 C, extracted.
+       from 0 to 255. Closed: 1.269 V at ff_hot and -40 C, extracted.
    * - R5
      - With 2.8 V across the open tertiary switch its Vgd reaches 3.60 V.
      - medium
@@ -159,7 +160,7 @@ Second review
        on 100 pF, and the dnl dwell is too short for the recovery.
      - medium
      - The divider's Thevenin resistance is 43 ohms on 100 pF (4 ns). The
-       dnl bench dwells 10 carrier cycles on code 16m-1 and 5 on the
+       dnl bench dwells 10 carrier cycles on code 16m-1 and 8 on the
        carry, and prints ``vcas_pair_mv``, the vcas change between the
        paired readings.
      - ``dnl`` bench at ss_cold, extracted: vcas_pair_mv 0.04 mV with
@@ -191,18 +192,19 @@ array and the tertiary switch extracted, unless another source is given.
        drivers and a retuned network met the slow corner (17.96 dBm,
        29.8% extracted) but gave up the function, overstress_lv and dnl
        rows, so the first-cut cells stay.
-     - ``output_power`` and ``drain_efficiency`` rows, open: 13.76 dBm
-       and 18.2% at ss_hot.
+     - ``output_power`` and ``drain_efficiency`` rows, open: 14.18 dBm
+       and 20.2% at ss_hot.
    * - C2
      - The drain peak overstresses the cascode, in band as well, because
        the third harmonic meets nearly the fundamental's drain impedance.
      - high
-     - Not closed. A network retune held the third harmonic at 0.2 of the
-       fundamental with 6.3 pF a drain (``doc/notes/network-third-harmonic.md``)
-       but was made for the wider cascode and left with it. The lower vcas
-       (0.72 x VDDH) brought the cascode Vds from 4.80 to 4.60 V.
-     - ``overstress_hv`` row, open: 4.60 V at ff_hot and -40 C, 4.07 V at
-       85 C. ``network_ac`` prints the third-harmonic impedance in both
+     - Not closed. A network retune holds the third harmonic at 0.2 of the
+       fundamental at 2.2 GHz with 4.56 pF of Cd a drain
+       (``doc/notes/network-third-harmonic.md``), and vcas is 0.72 x VDDH.
+       The cascode Vds fell from 4.80 to 3.80 V at -40 C
+       (``doc/notes/overstress-hv-drain-peak.md``).
+     - ``overstress_hv`` row, open: 3.80 V at ff_hot and -40 C, met at 85 C
+       (3.46 V). ``network_ac`` prints the third-harmonic impedance in both
        states at each band point.
    * - C3
      - The tertiary barely moves the band.
@@ -210,6 +212,8 @@ array and the tertiary switch extracted, unless another source is given.
      - Not closed. Two retunes of the network were searched for a
        crossover of the two states between 2.1 and 2.3 GHz; the best
        crossed at 2.7 GHz (``doc/notes/network-band-targets-conflict.md``).
+       With the adopted retune the two states differ by 0.25 dB or less
+       at every band point, and the band row reads 1.71 dB.
      - ``band_flatness`` row and ``band`` bench, which prints both states
        at every point.
    * - C4

@@ -1,10 +1,10 @@
 # Brovane tertiary switch
 
 # Set the sizes from the schematics
-set ct 3.8e-12
+set ct 2.39e-12
 set cmim_density 1.5e-3
-set switch_w 400
-set switch_fingers 20
+set switch_w 800
+set switch_fingers 40
 set gate_l 0.45
 set res_w 1.0
 set res_l 3.58

@@ -5,28 +5,26 @@
 * set the winding values
 * Every winding has Q = 12 at fc, so a bench that sweeps frequency must set fc at each point.
 .param q = 12
-* whole primary 2.88 nH, for a 35-ohm drain load with Cd
-.param lp = 0.80n
-* near the efficiency optimum for 50 ohms shunted by Co
-.param ls = 3.78n
-* whole tertiary 0.99 nH, Lt/Ls 0.26 as in the 40-nm network
-.param lt = 0.45n
+* whole primary 1.69 nH, resonated by the drain capacitance for a 38-ohm drain load
+.param lp = 0.47n
+.param ls = 2.27n
+* whole tertiary 2.27 nH, Lt/Ls 1.0
+.param lt = 1.03n
 
 * set the couplings
 * Each figure below is the coupling between whole windings, and the expression gives the half-winding value.
 * kpp is an estimate for stacked primary halves and ktt for single-turn tertiary halves,
 * with no field solution behind them. The whole-winding values above include them.
 * Strongly coupled primary halves leave an even-mode inductance of only 0.2 x lp, which puts
-* the even-mode resonance with the drain capacitance near 7 GHz. With kpp = 0.1 it sat at
+* the even-mode resonance with the drain capacitance near 6.4 GHz. With kpp = 0.1 it sat at
 * 2.3 GHz, and the first cycle after a code step lifted one drain to 5.6 V at ff_hot.
 .param kpp = 0.8
 .param ktt = 0.1
-* 0.74 in the 40-nm network, raised for efficiency at 2.7 GHz
+* kps is at the top of what stacked windings reach on chip, and it sets the passive efficiency.
+* kst and kpt are moderate.
 .param kps = {0.77*sqrt((1 + kpp)/2)}
-* as in the 40-nm network
-.param kst = {0.51*sqrt((1 + ktt)/2)}
-* weak stray coupling, 0.29 in the 40-nm network
-.param kpt = {0.26*sqrt((1 + kpp)*(1 + ktt))/2}
+.param kst = {0.55*sqrt((1 + ktt)/2)}
+.param kpt = {0.19*sqrt((1 + kpp)*(1 + ktt))/2}
 
 * wind the primary halves about the centre tap
 Lp1 d_p p1 {lp}
@@ -57,14 +55,15 @@ Kpt12 Lp1 Lt2 {kpt}
 Kpt21 Lp2 Lt1 {kpt}
 Kpt22 Lp2 Lt2 {kpt}
 
-* tune the drains, 1.49 pF each
-* With the devices' own 1.71 pF they bring the drain load to 34 ohms at -4 degrees at 2.2 GHz in state 1.
-Xcdp d_p vss cap_cmim w=31.4e-6 l=31.4e-6
-Xcdn d_n vss cap_cmim w=31.4e-6 l=31.4e-6
+* tune the drains, 4.56 pF each
+* With the devices' own capacitance (1.14 pF a half for the 9.8 um cascode) and the drawn
+* array's drain wiring (0.66 pF a half) they hold the third-harmonic drain impedance near 0.2 of
+* the fundamental's at 2.2 GHz. Less capacitance lets the third harmonic lift the drain peak.
+Xcdp d_p vss cap_cmim w=55.1e-6 l=55.1e-6
+Xcdn d_n vss cap_cmim w=55.1e-6 l=55.1e-6
 
-* tune the output, 1.53 pF
-* It cancels the secondary leakage, and 10% less turns the 1.7 GHz load to 20 degrees.
-Xco out vss cap_cmim w=31.9e-6 l=31.9e-6
+* tune the output, 0.71 pF
+Xco out vss cap_cmim w=21.7e-6 l=21.7e-6
 
 * decouple the centre tap, 20 pF
 * It holds the centre tap within about 2 ohms of vss at the second harmonic, where the even-mode drain current returns.

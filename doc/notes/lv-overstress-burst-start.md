@@ -12,4 +12,4 @@ The first-cut cells with the drawn array extracted reached 1.353 V at -40 C and 
 
 ## Fix
 
-The bleeders are always on again, as in the first cut, and the first-cut cascode stays. vcas is lowered from 0.745 to 0.72 x VDDH, which lowers the idle level by about 45 mV at ff. The stress bench then gives 1.307 V at -40 C and 1.277 V at 85 C on the extracted array. The slow corner pays about 1.2 dB (doc/load_line.md, README results).
+The bleeders are always on again, as in the first cut, and the first-cut cascode stays. vcas is lowered from 0.745 to 0.72 x VDDH, which lowers the idle level by about 45 mV at ff. The stress bench then gives 1.307 V at -40 C and 1.277 V at 85 C on the extracted array, and 1.269 V and 1.251 V with the third-harmonic network, which lowers the drain swing at a burst start. The slow corner pays about 1.2 dB (doc/load_line.md, README results).

@@ -1,6 +1,6 @@
 # Band targets of the output network
 
-This retune was made for a 19.6 um, later 17.6 um, cascode and was not adopted with it (doc/notes/slow-corner-knee-current.md). The first-cut network stays in spice/output_network.spice, and the values here are a record of the attempt.
+This retune was made for a 19.6 um, later 17.6 um, cascode. The wider cascode was given up (doc/notes/slow-corner-knee-current.md), and the network was then adopted with the first-cut cells, with Cd raised to 4.56 pF for their smaller drain capacitance and the drawn array's drain wiring.
 
 The network is tuned for the load line at 2.2 GHz in the closed state first: the third-harmonic ratio, a drain load of 38 to 42 ohms and the passive efficiency. Band flatness and the band move of the tertiary come after these, and the present values meet neither. The network AC bench at tt prints the figures below.
 

@@ -1,6 +1,6 @@
 # Device capacitance of the wider cascode
 
-This retune was made for a 19.6 um, later 17.6 um, cascode and was not adopted with it (doc/notes/slow-corner-knee-current.md). The first-cut network stays in spice/output_network.spice, and the values here are a record of the attempt.
+This retune was made for a 19.6 um, later 17.6 um, cascode. The wider cascode was given up (doc/notes/slow-corner-knee-current.md), and the network was then adopted with the first-cut cells, with Cd raised to 4.56 pF for their smaller drain capacitance and the drawn array's drain wiring.
 
 The network AC bench models the drains of one half as a capacitor. With the cascode finger at 19.6 um, a small-signal AC probe of one half at tt (drain at 2 V, vcas 1.49 V, 2.2 GHz) gives the values below. The half is 255 fingers built as four-finger units, as in the cell array.
 

@@ -1,6 +1,6 @@
 # Output network for the load line
 
-This retune was made for a 19.6 um, later 17.6 um, cascode and was not adopted with it (doc/notes/slow-corner-knee-current.md). The first-cut network stays in spice/output_network.spice, and the values here are a record of the attempt.
+This retune was made for a 19.6 um, later 17.6 um, cascode. The wider cascode was given up (doc/notes/slow-corner-knee-current.md), and the network was then adopted with the first-cut cells, with Cd raised to 4.56 pF for their smaller drain capacitance and the drawn array's drain wiring.
 
 The network is tuned for the cells' load line at 2.2 GHz in the closed state (band_sel 1). It presents 38.4 ohms at -15 degrees between the drains, holds the third-harmonic drain impedance at 0.20 of the fundamental's, and passes 76.0% of the drain power to 50 ohms (network AC bench, tt).
 
@@ -10,7 +10,7 @@ The network is tuned for the cells' load line at 2.2 GHz in the closed state (ba
 | Secondary | 2.27 nH |
 | Tertiary, whole | 2.27 nH (half 1.03 nH, ktt 0.1) |
 | kps, kst, kpt (whole windings) | 0.77, 0.55, 0.19 |
-| Cd, each drain | 4.25 pF (cap_cmim 53.2 um square) |
+| Cd, each drain | 4.56 pF (cap_cmim 55.1 um square) with the first-cut cells |
 | Co | 0.71 pF (cap_cmim 21.7 um square) |
 | Ct, each half | 2.39 pF (cap_cmim 39.9 um square) |
 | Tertiary switch | sg13_hv_nmos, w = 800 um, l = 0.45 um, 40 fingers |

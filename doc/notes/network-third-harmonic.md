@@ -1,6 +1,6 @@
 # Third-harmonic drain impedance
 
-This retune was made for a 19.6 um, later 17.6 um, cascode and was not adopted with it (doc/notes/slow-corner-knee-current.md). The first-cut network stays in spice/output_network.spice, and the values here are a record of the attempt.
+This retune was made for a 19.6 um, later 17.6 um, cascode. The wider cascode was given up (doc/notes/slow-corner-knee-current.md), and the network was then adopted with the first-cut cells, with Cd raised to 4.56 pF for their smaller drain capacitance and the drawn array's drain wiring.
 
 In the first network the third harmonic met nearly the same differential drain impedance as the fundamental (0.57 to 0.74 of it at 1.7 GHz, with the 2.31 pF devices). At the fast corner the third harmonic then added to the drain peak, which reached 5.3 to 5.7 V.
 

@@ -1,0 +1,21 @@
+# Cascode overstress at the fast corner
+
+The stress bench gives the largest cascode Vds at ff_hot and -40 C, above the specification's 3.63 V in every revision so far.
+
+## Cause
+
+A full-code run from rest at ff and -40 C, 1.7 GHz in the open tertiary state (the worst case of the first cut), was made with the drains, the switch drains, the gates and vcas saved. The drain sits near 0 V for almost half the cycle, because the cells are strong enough there to bottom it, and then rises to a 5 V peak with a shoulder near 3.4 V, which is the third harmonic of a drain impedance that is larger at 5.1 GHz than at 1.7 GHz in that state (network_ac: 1.13 times the fundamental's). The switch drain under the cascode sits near 0.9 V at the peak, so the cascode sees about 4.1 V.
+
+## Attempts
+
+| Attempt | Change | Cascode Vds at ff_hot, -40 C and 85 C |
+|---|---|---|
+| first cut | | 4.80 V and 4.24 V (schematic), 4.92 V and 4.32 V with the drawn array extracted |
+| 1 | wider cascode with a network that holds the third harmonic at 0.2 of the fundamental (run K of doc/load_line.md) | 4.15 V and 3.85 V (extracted) |
+| 2 | the same network with the first-cut cells, schematic transient only | drain peak 4.20 V at ff_hot and 2.2 GHz, against 4.56 V with the wider cascode |
+| 3 | first-cut cells and network, vcas 0.72 x VDDH | 4.60 V and 4.07 V (extracted) |
+| 4 | first-cut cells, vcas 0.72 x VDDH, the network of attempt 1 with Cd 4.56 pF and the 800 um tertiary switch (this revision) | 3.80 V and 3.46 V (extracted) |
+
+## Outcome
+
+Attempt 4 is the design. It meets the row at 85 C and misses it by 0.17 V at -40 C, where the cells are strongest. The band bench gives 1.71 dB with this network against 1.44 dB with the first one, and the band row was open with both. A drain peak of about 4.5 V or less, with the switch drain near 0.9 V, is what the row needs.
