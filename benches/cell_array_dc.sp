@@ -112,5 +112,6 @@ echo "cell_array_dc: full code, $&ron_p ohm on d_p and $&ron_n ohm on d_n"
 echo "lsb_weight_err_lsb = $worst"
 echo "ron_half_ohm = $&ron_p"
 echo "ron_half_ohm = $&ron_n"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -54,5 +54,6 @@ let q = reactance / esr
 echo "tertiary_switch_dc: reactance $&reactance ohm"
 echo "esr_ohm = $&esr"
 echo "q = $&q"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

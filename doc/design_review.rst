@@ -30,9 +30,9 @@ First review
        9.8 um hv) was set by a width sweep at tt within the 420 mW supply
        row, because the cells turned out to be limited by the cascode's
        current rather than by their on-resistance.
-     - ``output_power`` row, ``channel`` bench. Still open: 13.76 dBm at
-       ss_hot and 14.76 dBm at ss_cold with the array extracted and vcas at
-       0.72 x VDDH, met at tt (19.76 dBm), ff_hot and sf_cold.
+     - ``output_power`` row, ``channel`` bench. Still open: 14.18 dBm at
+       ss_hot and 15.11 dBm at ss_cold with the array extracted and vcas at
+       0.72 x VDDH, met at tt (20.07 dBm), ff_hot and sf_cold.
    * - R2
      - 2.2 GHz sat on the crossover of the two tertiary states, so every
        2.2 GHz row was judged at a band edge.
@@ -145,7 +145,7 @@ Second review
        The cells were still made smaller than the plan's (4.2 um and
        9.8 um), for the supply power row.
      - ``function_typical`` and ``function`` rows, ``channel`` bench.
-       Met: 0.666 at tt, 0.375 at ff_hot, 0.836 at sf_cold and 0.92 at
+       Met: 0.551 at tt, 0.316 at ff_hot, 0.750 at sf_cold and 0.915 at
        both slow corners, extracted.
    * - S2
      - The plan's DNL takes the magnitude of the carry step, so a carry
@@ -163,16 +163,16 @@ Second review
        dnl bench dwells 10 carrier cycles on code 16m-1 and 8 on the
        carry, and prints ``vcas_pair_mv``, the vcas change between the
        paired readings.
-     - ``dnl`` bench at ss_cold, extracted: vcas_pair_mv 0.04 mV with
-       both seeds and dnl_max_lsb 0.320 and 0.341, so the row is met.
+     - ``dnl`` bench at ss_cold, extracted: vcas_pair_mv 0.11 mV with
+       both seeds and dnl_max_lsb 0.397 and 0.393, so the row is met.
 
 Review of the first cut
 -----------------------
 
 The first transistor-level cut was reviewed from its netlists, its CI run
-and its waveforms. The figures in the last column come from
-``signoff sim signoff/brovane.toml BENCH`` on this revision, with the cell
-array and the tertiary switch extracted, unless another source is given.
+and its waveforms. The figures in the last column come from the clean-clone CI run of
+commit 0fa7e02, with the cell array and the tertiary switch extracted,
+unless another source is given.
 
 .. list-table::
    :header-rows: 1
@@ -230,13 +230,13 @@ array and the tertiary switch extracted, unless another source is given.
        enabled saved 24 mW at tt but let the lv gate reach 1.333 V at a
        burst start (``doc/notes/typical-supply-power.md``). The channel
        bench prints VDDH and VDDL power apart.
-     - ``supply_power`` row, met: 362 mW at tt (VDDL 89 mW).
+     - ``supply_power`` row, met: 360 mW at tt (VDDL 89 mW).
    * - C6
      - Code-zero figure has no coupling path.
      - low
      - No change to the bench. Supply, ground and substrate coupling are
        not modelled, which the datasheet must state.
-     - ``code_zero`` row, met: -102.1 dBc at worst.
+     - ``code_zero`` row, met: -101.5 dBc at worst.
    * - C7
      - The upstream logic rings beyond its rails.
      - low
@@ -299,7 +299,7 @@ A later finding came from the drawn array itself. The 38 gate tracks ran
 side by side, 55 fF of each gate line coupled to its neighbours, and every
 carry read about -0.65 LSB (0.77 and 1.05 LSB on the two seeds). A vss
 shield now runs between every two tracks
-(``doc/notes/gate-track-coupling-dnl.md``), and the dnl row reads 0.320 and
-0.341 LSB. The array's drain-to-source wiring also lifts an idle switch
+(``doc/notes/gate-track-coupling-dnl.md``), and the dnl row reads 0.397 and
+0.393 LSB. The array's drain-to-source wiring also lifts an idle switch
 drain at a burst start, which moved vcas to 0.72 x VDDH
 (``doc/notes/lv-overstress-burst-start.md``).

@@ -19,26 +19,47 @@ The design adapts the 40-nm DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital 
 
 ## Results
 
-Every figure below comes from the schematic (transistor level with estimated wire loads). No layout has been drawn yet, so no figure is extracted. The paragraph under the table names the run behind each figure. The verdict over all corners is the one that `make test` prints.
+The cell array and the tertiary switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), the tertiary switch and its level shifter from Magic's. The drivers, clock tapers and cascode bias are schematics with estimated wire loads, which is why signoff labels the figures "schematic". Every figure below is from the extracted array and switch, and comes from the clean-clone CI run of commit 0fa7e02 (`bash .ci/run` with an empty HOME, `signoff run signoff/brovane.toml`, 1372 s of wall time on 8 cores). The runs are deterministic, with fixed mismatch seeds.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| output_power | channel.pout_dbm | at least 16 dBm | 20.19 | 14.86 | 15.94 | 21.64 | 20.53 | open |
-| drain_efficiency | channel.de_pct | at least 25% | 34.9 | 20.1 | 24.1 | 36.5 | 37.0 | open |
-| code_zero | channel.code0_dbc | at most -40 dBc | -132.1 | -124.1 | -126.7 | -139.0 | -132.5 | met |
-| supply_power | channel.ptotal_mw | at most 420 mW at tt | 384.5 | | | | | met |
-| function_typical, function | channel.step_ratio_min | at least 0.25 | 0.592 | 0.895 | 0.895 | 0.345 | 0.766 | met |
-| band_flatness | band.ripple_db | at most 1.0 dB at tt | 1.29 | | | | | open |
-| dnl | dnl.dnl_max_lsb | at most 0.5 LSB, ss_cold, 2 seeds | | | 0.196, 0.231 | | | met |
-| overstress_hv | stress.hv_max_v | at most 3.63 V, ff_hot at -40 and 85 C | | | | 4.80, 4.24 | | open |
-| overstress_lv | stress.lv_max_v | at most 1.32 V, ff_hot at -40 and 85 C | | | | 1.275, 1.263 | | met |
-| startup | startup.settle_ns | at most 100 ns, VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V | 26.5 | 33.0 | 26.7 | 26.1 | 21.7 | met |
-| drain_efficiency_code128 (stretch) | channel.de128_pct | at least 15% at tt | 17.8 | | | | | met |
+| output_power | channel.pout_dbm | at least 16 dBm | 20.07 | 14.18 | 15.11 | 21.59 | 20.35 | open |
+| drain_efficiency | channel.de_pct | at least 25% | 37.5 | 20.2 | 24.1 | 38.3 | 39.5 | open |
+| code_zero | channel.code0_dbc | at most -40 dBc | -109.2 | -101.5 | -103.8 | -110.3 | -109.6 | met |
+| supply_power | channel.ptotal_mw | at most 420 mW at tt | 360.5 (VDDH 271.0, VDDL 89.5) | | | | | met |
+| function_typical, function | channel.step_ratio_min | at least 0.25 | 0.551 | 0.915 | 0.918 | 0.316 | 0.750 | met |
+| band_flatness | band.ripple_db | at most 1.0 dB at tt | 1.71 | | | | | open |
+| dnl | dnl.dnl_max_lsb | at most 0.5 LSB, ss_cold, 2 seeds | | | 0.397, 0.393 | | | met |
+| overstress_hv | stress.hv_max_v | at most 3.63 V, ff_hot at -40 and 85 C | | | | 3.80, 3.46 | | open |
+| overstress_lv | stress.lv_max_v | at most 1.32 V, ff_hot at -40 and 85 C | | | | 1.269, 1.251 | | met |
+| startup | startup.settle_ns | at most 100 ns, VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V | 42.3 | 53.0 | 42.8 | 41.4 | 34.6 | met |
+| drain_efficiency_code128 (stretch) | channel.de128_pct | at least 15% at tt | 20.8 | | | | | met |
 | model_agreement, evm_256qam, encoder rows | | | | | | | | not built |
 
-Every figure in the table comes from the `make test` run of this revision on a clean clone (`signoff run signoff/brovane.toml`, 53 minutes of wall time on 8 cores), and all are from the schematic. The DNL comes from the two fixed mismatch seeds at ss_cold, the stress figures from ff_hot at -40 and 85 C, and each start-up figure is the worst of its four supply combinations. The output network alone, from `signoff sim signoff/brovane.toml network_ac --corner tt`, gives 34.2 ohms at -4.9 degrees at 2.2 GHz in the low-band state, 0.27 dB of ripple for a low-impedance drive and at least 64.4% passive efficiency.
+At tt the full-code output is 20.07 dBm with 37.5% drain efficiency, 271.0 mW from VDDH and 89.5 mW from VDDL, and code 128 gives 15.19 dBm. The band bench gives the better state's output from 18.38 dBm (2.7 GHz) to 20.09 dBm (2.1 GHz), and the two tertiary states differ by 0.25 dB or less at every point, so the tertiary does not yet move the band. The stress figures are the cascode Vds (hv) and the switch Vds or Vgs (lv) at ff_hot, -40 C then 85 C. With band_sel matching the carrier the cascode peaks at 3.66 V (1.7 GHz, closed state, -40 C); the 3.80 V comes from 1.7 GHz in the open state. The upstream logic (clock tapers and NAND2 gates, outside the overstress rows) peaks at 1.452 V against its 1.32 V rail at -40 C. Each start-up figure is the worst of its four supply combinations.
 
-At tt the full-code output is 20.19 dBm in the high-band state, which leads the low-band state (19.93 dBm) at 2.2 GHz, with 34.9% drain efficiency, 299 mW from VDDH and 85 mW from VDDL. Output power rises by about 6 dB for every doubling of the code up to code 64 and compresses above it (15.00 dBm at code 128), and the smallest step of the staircase is 0.59 of the mean step.
+The two drawn blocks pass their own configurations in the same run: `signoff/cell_array.toml` (drc, lvs, pex, the LSB weights over five mismatch samples at three corners, and the missing-via fault caught by lvs) and `signoff/tertiary_switch.toml` (drc, lvs, pex, and the closed switch's series resistance at four corners, 9 ohms or less).
+
+The sizes, and the attempts to meet the slow-corner rows, are in `doc/load_line.md`. Every design failure met on the way has a note in `doc/notes/`.
+
+### Crossed corners
+
+The short benches and the channel were run once, outside CI, at corners that cross the locked ones: ff at 85 C and at -40 C with the low supplies (1.8 V, 1.08 V), ss at 85 C with the fast passives (bcs), and ff at 85 C and 2.2 V with the slow passives (wcs). These runs were made on the revision before the present network and tertiary switch, with `signoff sim benches/crossing.toml BENCH` (that configuration holds the crossed corners and is not part of `make test`). Every block worked there. Start-up settled in 20 to 33 ns, the function row held (last step 0.48 to 0.91) and code zero stayed under -101 dBc. The output and efficiency at ss with fast passives (14.49 dBm, 21.1%) missed like the locked slow corners. The closed 400 um tertiary switch measured 11.9 ohms at ss and 85 C, over its own 9-ohm row, so its configuration gained an ss_hot corner and the switch is now 800 um wide, which meets that row.
+
+### CPU time
+
+CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). The whole run took 133.3 CPU minutes of user time (the `.ci/run` log), under the 180 of the budget, and no run took over 20 CPU minutes.
+
+| Bench | tt | ss_hot | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|---|
+| channel | 488 | 350 | 364 | 550 | 453 |
+| dnl, two seeds | | | 833, 869 | | |
+| band | 880 | | | | |
+| stress, -40 and 85 C | | | | 820, 767 | |
+| startup, four supply combinations | 31.6 to 42.3 | 28.0 to 32.2 | 29.9 to 33.1 | 28.0 to 31.9 | 30.9 to 34.8 |
+| startup under the planted level-shifter fault | 35.0 to 38.2 | 34.2 to 41.6 | 32.4 to 38.6 | 36.1 to 40.5 | 33.0 to 36.5 |
+
+The drawn blocks' own benches (cell_array_dc and tertiary_switch_dc) did not print their CPU time in that run; they do from the next commit on.
 
 ## Ports
 
@@ -61,8 +82,8 @@ The code maps to the enables as follows: en_t[i] is high when code[7:4] > i, and
 You need the tools below on the PATH. On a fresh machine two commands do all the set-up and checking:
 
 ```
-make        # netlist the cells, run the channel at the typical corner, print its figures
-make test   # netlist, check the schedules, run the project's tests, then signoff on every configuration
+make        # netlist the cells, draw and extract the layouts, run the channel at the typical corner
+make test   # the same set-up, the schedule check and the project's tests, then signoff on every configuration
 ```
 
 `.ci/run` installs what is missing and runs `make test`, and prints the wall time of the whole run.
@@ -72,6 +93,7 @@ make test   # netlist, check the schedules, run the project's tests, then signof
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on `signoff/pending`. |
 | ngspice 45 | every bench |
 | xschem | netlisting the leaf cells (`make netlists`) |
+| Magic | drawing the layouts (`make layout`) and extracting the array (`make extract`, through `signoff extract`) |
 | python3 with numpy, pytest | the lock-in measurement (`benches/measure.py`), the schedule generator and the tests |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and xschem symbols |
 
@@ -83,24 +105,33 @@ make test   # netlist, check the schedules, run the project's tests, then signof
 | `spice/cell_array.spice` | 2 x 19 cells. An MSB cell is four unit_cell instances of four fingers on each half, LSB cells have 8, 4, 2 and 1 fingers with dummy gate load up to 16 |
 | `spice/channel.spice` | The macro: clock tapers, 38 cell drivers, the array, the cascode bias and the tertiary switch |
 | `spice/output_network.spice` | Coupled-coil transformer with Q = 12 on every winding at the carrier, Cd, Co and the centre-tap decoupling |
-| `benches/` | ngspice decks (channel, dnl, band, stress, startup, network_ac), the common fixture, `stimulus.py` and its generated schedules, `measure.py` |
-| `tools/network_search.py` | Search of the output network's values by AC nodal analysis |
-| `signoff/` | `brovane.toml`, the locked `brovane.limits.toml` and `pending` |
-| `doc/` | `design_review.rst` and `notes/`, one note for each design failure met, with its cause and fix |
+| `layout/` | Magic Tcl scripts of the cell array and the tertiary switch (`make layout` writes build/layout/), with every size on the first lines |
+| `benches/` | ngspice decks (channel, dnl, band, stress, startup, network_ac, load_line and the two blocks' own), the common fixture, `stimulus.py` and its generated schedules, `measure.py` |
+| `tools/` | `network_search.py` (network values by AC nodal analysis), `merge_fingers.py` (merges the extracted array's fingers), `layout_png.py` (layout pictures) |
+| `tests/` | Tests of the measurement and the finger merge, and the planted faults in `tests/faults/` |
+| `signoff/` | `brovane.toml`, the locked `brovane.limits.toml`, `cell_array.toml`, `tertiary_switch.toml` and `pending` |
+| `doc/` | `load_line.md`, `design_review.rst`, the layout pictures and `notes/`, one note for each design failure met, with its cause and fix |
+
+![Cell array](doc/cell_array.png)
+
+![Tertiary switch](doc/tertiary_switch.png)
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| channel | Codes 0, 1, 2, 4, 8, 16, 32, ..., 240, 255 at 2.2 GHz with band_sel = 1, then 255 with band_sel = 0, each code 8 settling and 4 measured carrier cycles | pout_dbm, de_pct, code0_dbc, ptotal_mw, de128_pct, step_ratio_min, pout_CODE_dbm |
-| dnl | Codes 0, 15, 16, 31, ..., 239, 240, 10 settling and 4 measured cycles each | dnl_max_lsb, dnl_worst_code, vcas_pair_mv |
-| band | Full code at 1.7, 1.9, 2.1, 2.2, 2.3, 2.5 and 2.7 GHz in both states | ripple_db, p_MHZ_sSTATE_dbm, best_MHZ_dbm |
-| stress | Full code at 1.7, 2.2 and 2.7 GHz in both states, code 128, a step from code 0 to 255 | hv_max_v, lv_max_v, logic_lv_max_v |
-| startup | Level shifter, cascode bias and tertiary switch from power-up in both supply orders and both band_sel values | settle_ns |
-| network_ac | AC design record of the output network at the seven band points | rdiff, phase, pout, efficiency at each point, ripple_db |
+| channel | Codes 0, 1, 2, 4, 8, 16, 32, ..., 240, 255 at 2.2 GHz with band_sel = 1, each code 3 settling and 2 measured carrier cycles, then 255 with band_sel = 0 after 10 cycles | pout_dbm, de_pct, code0_dbc, ptotal_mw, pvddh_mw, pvddl_mw, de128_pct, step_ratio_min, pout_CODE_dbm |
+| dnl | Codes 0, 15, 16, 31, ..., 239, 240, 8 settling cycles for 16m-1 and 6 for the carry 16m, 2 measured cycles each | dnl_max_lsb, dnl_worst_code, vcas_pair_mv |
+| band | Full code at 1.7, 1.9, 2.1, 2.2, 2.3, 2.5 and 2.7 GHz in both states, 10 settling and 2 measured cycles | ripple_db, p_MHZ_sSTATE_dbm, best_MHZ_dbm |
+| stress | Full code at 1.7, 2.2 and 2.7 GHz in both states, code 128, a step from code 0 to 255 at cycle 6, 20 cycles a run | hv_max_v, lv_max_v, logic_lv_max_v |
+| startup | Level shifter, cascode bias and tertiary switch from power-up in both supply orders and both band_sel values, 600 ns | settle_ns |
+| network_ac | AC design record of the output network at the seven band points, fundamental and third harmonic | rdiff, phase, Z at f and 3f, delivered power for a Thevenin and a current drive, efficiency, ripple_db, z3_ratio_max |
+| load_line | DC sweep of one unit finger's drain | finger_ron_ohm, finger_i1v_ma, knee_v, knee_ma, vcas_v, gate_v |
+
+The dwells are counts of carrier cycles, chosen from long-dwell runs of the same benches (16 settling and 4 measured cycles a code) on the extracted netlists, before the network of this revision was adopted. Against those runs the channel at tt read 0.008 dB more output, 0.21 points less drain efficiency and a last step 0.006 higher; the band's ripple read 1.437 against 1.424 dB, each point within 0.045 dB; and with 3 settling cycles on the carry the nominal dnl carries read 0.04 to 0.07 LSB less negative, so the carry window now settles 6 cycles. The channel at 5 corners, the dnl at 2 seeds, the band and the stress at 2 temperatures each take 5 to 15 CPU minutes a run.
 
 Output amplitudes are lock-in I and Q integrals of the output over whole carrier cycles, taken by `benches/measure.py` from the waveform each deck writes. The step ratio and the DNL use phasor differences projected onto the direction of their staircase or segment, so a step that goes backwards is negative. Each bench prints its own CPU seconds (`cpu_s`).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure and reason, and every part not built yet: both layouts, the model, the encoder and its flow, the planted faults, the datasheet and the 40-seed yield run. `make test` prints it at the end.
+`signoff/pending` lists every row that is not met, with its best figure and reason, and every part not built yet: the model, the encoder and its flow, the EVM script, two planted faults, the datasheet and the 40-seed yield run. `make test` prints it at the end.

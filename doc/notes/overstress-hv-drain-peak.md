@@ -18,4 +18,4 @@ A full-code run from rest at ff and -40 C, 1.7 GHz in the open tertiary state (t
 
 ## Outcome
 
-Attempt 4 is the design. It meets the row at 85 C and misses it by 0.17 V at -40 C, where the cells are strongest. The band bench gives 1.71 dB with this network against 1.44 dB with the first one, and the band row was open with both. A drain peak of about 4.5 V or less, with the switch drain near 0.9 V, is what the row needs.
+Attempt 4 is the design. It meets the row at 85 C and misses it by 0.17 V at -40 C, where the cells are strongest. With band_sel matching the carrier the cascode peaks at 3.66 V (1.7 GHz, closed state); the 3.80 V comes from 1.7 GHz with the switch open, which the row covers because a wrong band_sel must not break a device. The band bench gives 1.71 dB with this network against 1.44 dB with the first one, and the band row was open with both. A drain peak of about 4.5 V or less, with the switch drain near 0.9 V, is what the row needs.
