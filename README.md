@@ -19,7 +19,7 @@ The design adapts the 40-nm DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital 
 
 ## Results
 
-The cell array and the tertiary switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), the tertiary switch and its level shifter from Magic's. The drivers, clock tapers and cascode bias are schematics with estimated wire loads, which is why signoff labels the figures "schematic". Every figure below is from the extracted array and switch, and comes from the clean-clone CI run of commit 0fa7e02 (`bash .ci/run` with an empty HOME, `signoff run signoff/brovane.toml`, 1372 s of wall time on 8 cores). The runs are deterministic, with fixed mismatch seeds.
+The cell array and the tertiary switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), the tertiary switch and its level shifter from Magic's. The drivers, clock tapers and cascode bias are schematics with estimated wire loads, which is why signoff labels the figures "schematic". Every figure below is from the extracted array and switch, and comes from the clean-clone CI run of commit 0fa7e02 (`bash .ci/run` with an empty HOME, `signoff run signoff/brovane.toml`, 1372 s of wall time on 8 cores). The runs are deterministic, with fixed mismatch seeds: a second clean-clone CI run, of commit 704a4c9, gave every figure identical (1337 s, 133.5 CPU minutes).
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|---|
