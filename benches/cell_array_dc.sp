@@ -10,7 +10,7 @@ Brovane cell array, LSB weights at DC
 * hold the drains, the cascode bias and the gate level
 Vdp d_p 0 dc {v_drain}
 Vdn d_n 0 dc {v_drain}
-Vcas vcas 0 dc {0.745*vdd}
+Vcas vcas 0 dc {0.72*vdd}
 Von on 0 dc {0.95*vlogic}
 
 * start with every gate off

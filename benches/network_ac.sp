@@ -4,11 +4,11 @@ Brovane output network AC design
 * set the point, the switch on-resistance and the device capacitance
 * cdev is the mean drain capacitance of one half at 2 V, for 255 fingers of 9.8 um cascode in
 * four-finger units (1.04 pF with the switch off and 1.24 pF on), and the drawn array's drain
-* wiring of 0.66 pF a half.
+* wiring of 0.41 pF a half.
 .param fc = 2.2e9
 .param state = 1
 .param ron = 1.6
-.param cdev = 1.80p
+.param cdev = 1.55p
 .csparam rsource = {3.141592654*ron}
 
 * drive the drains from a differential Thevenin source

@@ -57,8 +57,10 @@ Kpt22 Lp2 Lt2 {kpt}
 
 * tune the drains, 4.56 pF each
 * With the devices' own capacitance (1.14 pF a half for the 9.8 um cascode) and the drawn
-* array's drain wiring (0.66 pF a half) they hold the third-harmonic drain impedance near 0.2 of
-* the fundamental's at 2.2 GHz. Less capacitance lets the third harmonic lift the drain peak.
+* array's drain wiring they hold the third-harmonic drain impedance near 0.2 of the fundamental's
+* at 2.2 GHz. Less capacitance lets the third harmonic lift the drain peak. Cd was set for 0.66 pF
+* of wiring, the figure of an earlier array with wider cascodes; the present array extracts
+* 0.41 pF, so each drain carries about 0.25 pF (4%) less than the AC design assumed.
 Xcdp d_p vss cap_cmim w=55.1e-6 l=55.1e-6
 Xcdn d_n vss cap_cmim w=55.1e-6 l=55.1e-6
 

@@ -48,7 +48,7 @@ Run K was then built (17.6 um cascode, 3.59 to 4.25 pF of Cd, the second network
 
 The lv stress comes from the start of a burst (doc/notes/lv-overstress-burst-start.md). The carry DNL has every carry near -0.7 LSB. A long-dwell run of the same netlist gave the same carries, and the cause is the coupling between the array's gate tracks (doc/notes/gate-track-coupling-dnl.md). Since a met row may not be given up, run K is not used.
 
-The first-cut sizes, simulated with the drawn array extracted, also missed two of those rows: the lv stress reached 1.353 V at ff and -40 C (the drain-to-source wiring of the drawn segments adds to the cascode's own capacitance), and the carry DNL read 0.77 and 1.05 LSB (coupled gate tracks, doc/notes/gate-track-coupling-dnl.md). The design therefore has vcas at 0.72 x VDDH and a vss shield between every two gate tracks. That gave 13.76 dBm and 18.2% at ss_hot, against 14.96 dBm and 20.4% with vcas at 0.745. The second network retune (38.4 ohms, third harmonic at 0.2 of the fundamental, 4.56 pF of Cd for the first-cut cells) then raised ss_hot to 14.18 dBm and 20.2% and lowered the cascode stress at ff and -40 C from 4.60 to 3.80 V, at the cost of band flatness (1.71 dB against 1.44 dB at tt). The extracted figures at every corner are in the README's results table.
+The first-cut sizes, simulated with the drawn array extracted, also missed two of those rows: the lv stress reached 1.353 V at ff and -40 C (the drain-to-source wiring of the drawn segments adds to the cascode's own capacitance), and the carry DNL read 0.77 and 1.05 LSB (coupled gate tracks, doc/notes/gate-track-coupling-dnl.md). The design therefore has vcas at 0.72 x VDDH and a vss shield between every two gate tracks. That gave 13.76 dBm and 18.2% at ss_hot, against 14.96 dBm and 20.4% with vcas at 0.745. The second network retune (third harmonic at 0.2 of the fundamental, 4.56 pF of Cd for the first-cut cells, about 39.6 ohms at 2.2 GHz in the network AC bench with the present drain capacitance) then raised ss_hot to 14.18 dBm and 20.2% and lowered the cascode stress at ff and -40 C from 4.60 to 3.80 V, at the cost of band flatness (1.71 dB against 1.44 dB at tt). The extracted figures at every corner are in the README's results table.
 
 ## The window
 

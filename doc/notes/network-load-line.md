@@ -1,6 +1,6 @@
 # Output network for the load line
 
-This retune was made for a 19.6 um, later 17.6 um, cascode. The wider cascode was given up (doc/notes/slow-corner-knee-current.md), and the network was then adopted with the first-cut cells, with Cd raised to 4.56 pF for their smaller drain capacitance and the drawn array's drain wiring.
+This retune was made for a 19.6 um, later 17.6 um, cascode. The wider cascode was given up (doc/notes/slow-corner-knee-current.md), and the network was then adopted with the first-cut cells, with Cd raised to 4.56 pF for their smaller drain capacitance and 0.66 pF of drain wiring (the present array extracts 0.41 pF, so each drain carries about 0.25 pF less than this design assumed).
 
 The network is tuned for the cells' load line at 2.2 GHz in the closed state (band_sel 1). It presents 38.4 ohms at -15 degrees between the drains, holds the third-harmonic drain impedance at 0.20 of the fundamental's, and passes 76.0% of the drain power to 50 ohms (network AC bench, tt).
 
