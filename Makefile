@@ -11,7 +11,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard $(CELL_DIR)/*.sch))))
 # xschem keeps only the last --tcl option, so both settings go in one.
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: main netlists layout extract stimulus stimulus-check unit-tests signoff test clean
+.PHONY: main netlists layout extract stimulus stimulus-check unit-tests signoff test yield model-table clean
 .DEFAULT_GOAL := main
 
 PYTHON ?= python3
@@ -21,6 +21,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Run the channel at the typical corner and print its figures
 main: netlists layout extract
 	$(SIGNOFF) sim signoff/brovane.toml channel --corner tt
+
+# Copy the model table of the typical channel run into model/tables
+# The encoder bench drives the model with this table.
+model-table: main
+	cp build/signoff/brovane/spec/channel/tt/model.table model/tables/tt.table
 
 # Rewrite the bench schedules and sources
 stimulus:
@@ -76,6 +81,16 @@ signoff: netlists layout extract
 	exit $$status
 
 test: netlists layout extract stimulus-check unit-tests signoff
+
+# Repeat the dnl run over 40 fixed mismatch seeds at ss_cold and record the yield
+# It takes about 9 CPU-hours, so it stays outside CI.
+YIELD_SEEDS ?= 40
+YIELD_JOBS ?= 5
+YIELD_DIR := build/yield
+
+yield: netlists layout extract
+	$(SIGNOFF) sim signoff/brovane.toml dnl --corner ss_cold --samples $(YIELD_SEEDS) -j $(YIELD_JOBS) --out $(YIELD_DIR)
+	$(PYTHON) tools/dnl_yield.py $(YIELD_DIR) doc/yield.csv
 
 # Netlist every cell as its own .subckt, one after another.
 # xschem is run from the cell folder because it looks up a placed symbol there.

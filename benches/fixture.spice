@@ -1,9 +1,9 @@
 * Brovane channel fixture
 * Supplies, differential clock from 50 ohms, the macro, its output network
 * and the 50-ohm load. The deck that includes it sets fc and drives the
-* enables and band_sel.
+* enables and band_sel. The leaf cells and the drawn blocks come from the
+* netlist that signoff supplies.
 
-.include spice/cell_array.spice
 .include spice/channel.spice
 .include spice/output_network.spice
 

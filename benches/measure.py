@@ -476,6 +476,8 @@ def dnl_figures(measurements, load_ohm):
     dnl_by_code = carry_dnl({code: m.phasor for code, m in table.items()})
     worst_code, worst = worst_carry(dnl_by_code)
     figures = {"dnl_max_lsb": worst, "dnl_worst_code": worst_code}
+    for code, dnl in dnl_by_code:
+        figures[f"dnl_{code}_lsb"] = dnl
 
     # Add cascode shift when saved
     if all(m.vcas_v is not None for m in table.values()):
@@ -505,8 +507,12 @@ def band_figures(measurements, load_ohm):
         powers = []
         for state in (0, 1):
             if (mhz, state) in by_point:
-                level = dbm(power_w(by_point[(mhz, state)].phasor, load_ohm))
+                point = by_point[(mhz, state)]
+                level = dbm(power_w(point.phasor, load_ohm))
                 figures[f"p_{mhz}_s{state}_dbm"] = level
+                if point.vddh_w <= 0.0:
+                    raise MeasureError(f"band: VDDH power of window {point.window.name} is not positive")
+                figures[f"de_{mhz}_s{state}_pct"] = 100.0 * power_w(point.phasor, load_ohm) / point.vddh_w
                 powers.append(level)
         best[mhz] = max(powers)
     for mhz, level in best.items():

@@ -232,6 +232,39 @@ proc slot {name devices tap_x} {
     rect via5 [expr {$tap_x - 0.31}] [expr {$tap_height / 2 - 0.31}] [expr {$tap_x + 0.31}] [expr {$tap_height / 2 + 0.31}]
 }
 
+# Read the LSB cells' gate ports from the schematic netlist
+# The LSB slots are drawn by size, and the netlist says which gate port and instance each
+# size has, so the drawn array and the schematic array keep one wiring between them.
+set netlist [file join [file dirname [file normalize [info script]]] .. spice cell_array.spice]
+set handle [open $netlist r]
+set inside 0
+foreach line [split [read $handle] "\n"] {
+    if {[regexp {^\.subckt\s+cell_array\s} $line]} { set inside 1 }
+    if {$inside && [regexp {^\.ends} $line]} { set inside 0 }
+    if {$inside && [regexp -nocase {^(X\S+)\s+d_p\s+d_n\s+g_p(\d+)\s+g_n(\d+)\s+vcas\s+vss\s+lsb(\d+)_cell\s*$} $line -> instance port_p port_n weight]} {
+        if {$port_p != $port_n} { error "cell_array: $instance has gate ports g_p$port_p and g_n$port_n" }
+        set lsb_port($weight) $port_p
+        set lsb_instance($weight) [string tolower $instance]
+    }
+}
+close $handle
+foreach weight {8 4 2 1} {
+    if {![info exists lsb_port($weight)]} { error "cell_array: no lsb${weight}_cell in $netlist" }
+}
+puts "cell_array: LSB gate ports 8:g$lsb_port(8) 4:g$lsb_port(4) 2:g$lsb_port(2) 1:g$lsb_port(1) from $netlist"
+
+# Map a gate track to its port number
+proc port_of {gate} {
+    global lsb_gate lsb_port
+    switch -- [expr {$gate - $lsb_gate}] {
+        0 { return $lsb_port(8) }
+        1 { return $lsb_port(4) }
+        2 { return $lsb_port(2) }
+        3 { return $lsb_port(1) }
+    }
+    return $gate
+}
+
 # Draw the slots
 puts "cell_array: drawing the slots"
 set levels [slot_levels]
@@ -311,11 +344,12 @@ proc column_slot {row column} {
 proc mid_name {half row column index} {
     global quads columns lsb_gate
     set gate [lindex [lindex [column_slot $row $column] [expr {$index + 1}]] 0]
+    global lsb_instance
     switch -- [expr {$gate - $lsb_gate}] {
-        0 { return xb3_x${half}[expr {$row}]_mid }
-        1 { return xb2_x${half}0_mid }
-        2 { return xb1_x${half}0_mid }
-        3 { return xb0_x${half}0_mid }
+        0 { return $lsb_instance(8)_x${half}[expr {$row}]_mid }
+        1 { return $lsb_instance(4)_x${half}0_mid }
+        2 { return $lsb_instance(2)_x${half}0_mid }
+        3 { return $lsb_instance(1)_x${half}0_mid }
     }
     set segment [expr {2 * $row + ($column >= $quads ? 1 : 0)}]
     return xm${gate}_x${half}${segment}_mid
@@ -401,7 +435,7 @@ foreach half {p n} sign {1 -1} {
             rect via2 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
         }
         rect metal3 $bar_left [expr {$track - $track_width / 2}] $far [expr {$track + $track_width / 2}]
-        port_label g_$half$gate metal3 $bar_left [expr {$track - $track_width / 2}] [expr {$bar_left + 0.5}] [expr {$track + $track_width / 2}]
+        port_label g_$half[port_of $gate] metal3 $bar_left [expr {$track - $track_width / 2}] [expr {$bar_left + 0.5}] [expr {$track + $track_width / 2}]
     }
 
     # Shield every gate track with vss lines

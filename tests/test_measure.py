@@ -321,6 +321,10 @@ def test_dnl_reversed_carry():
     figures = measure.dnl_figures(dnl_set(phasors), LOAD)
     assert figures["dnl_max_lsb"] == pytest.approx(2.0, abs=1e-9)
     assert figures["dnl_worst_code"] == 80
+    assert figures["dnl_80_lsb"] == pytest.approx(-2.0, abs=1e-9)
+    assert figures["dnl_96_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert len([name for name in figures if name.startswith("dnl_") and name.endswith("_lsb")
+                and name != "dnl_max_lsb"]) == 15
 
 
 def test_dnl_phase_only_carry():
@@ -391,6 +395,20 @@ def test_band_ripple(swap):
         assert figures[f"best_{mhz}_dbm"] == pytest.approx(best[mhz], abs=1e-9)
         assert figures[f"p_{mhz}_s{states[0]}_dbm"] == pytest.approx(high[mhz], abs=1e-9)
         assert figures[f"p_{mhz}_s{states[1]}_dbm"] == pytest.approx(low[mhz], abs=1e-9)
+
+
+def test_band_efficiency_per_point():
+    levels = {(mhz, state): 16.0 for mhz in BAND_MHZ for state in (0, 1)}
+    points = band_set(levels)
+    points = [measure.Measurement(m.window, m.phasor, 0.2 if m.window.state == 0 else 0.1, m.vddl_w)
+              for m in points]
+    figures = measure.band_figures(points, LOAD)
+    output_w = 1e-3 * 10 ** 1.6
+    assert figures["de_2200_s0_pct"] == pytest.approx(100 * output_w / 0.2, rel=1e-9)
+    assert figures["de_2200_s1_pct"] == pytest.approx(100 * output_w / 0.1, rel=1e-9)
+    points[0] = measure.Measurement(points[0].window, points[0].phasor, 0.0, 0.01)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.band_figures(points, LOAD)
 
 
 def test_band_needs_both_states():
