@@ -11,7 +11,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard $(CELL_DIR)/*.sch))))
 # xschem keeps only the last --tcl option, so both settings go in one.
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: main netlists layout extract stimulus stimulus-check unit-tests signoff test yield model-table clean
+.PHONY: main netlists layout extract stimulus stimulus-check unit-tests signoff test yield model-table plots clean
 .DEFAULT_GOAL := main
 
 PYTHON ?= python3
@@ -26,6 +26,12 @@ main: netlists layout extract
 # The encoder bench drives the model with this table.
 model-table: main
 	cp build/signoff/brovane/spec/channel/tt/model.table model/tables/tt.table
+
+# Draw the datasheet curves from a signoff run of brovane.toml and the yield table
+# It needs matplotlib, which CI does not install.
+PLOT_RUN ?= build/signoff/brovane/spec
+plots:
+	$(PYTHON) tools/datasheet_plots.py --run $(PLOT_RUN) --yield-table doc/yield.csv --out doc
 
 # Rewrite the bench schedules and sources
 stimulus:

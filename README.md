@@ -75,7 +75,7 @@ The drawn blocks' own benches (cell_array_dc and tertiary_switch_dc) did not pri
 | vddl | supply | 1.08 to 1.32 V | Clock and cell drivers, level-shifter input |
 | vss | ground | | Sources and substrate |
 
-The code maps to the enables as follows: en_t[i] is high when code[7:4] > i, and en_b[j] is code[j]. The amplitude encoder that registers the code and makes this mapping is not built yet.
+The code maps to the enables as follows: en_t[i] is high when code[7:4] > i, and en_b[j] is code[j]. The amplitude encoder (`rtl/amplitude_encoder.sv`) registers the code at 250 MHz and makes this mapping, and every enable comes straight from one of its flip-flops. Its pins and the model's use are in `doc/datasheet.md`.
 
 ## Getting started
 
@@ -94,7 +94,10 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 | ngspice 45 | every bench |
 | xschem | netlisting the leaf cells (`make netlists`) |
 | Magic | drawing the layouts (`make layout`) and extracting the array (`make extract`, through `signoff extract`) |
-| python3 with numpy, pytest | the lock-in measurement (`benches/measure.py`), the schedule generator and the tests |
+| python3 with numpy, pytest | the lock-in measurement (`benches/measure.py`), the channel bench (`benches/channel.py`), the EVM script, the schedule generator and the tests |
+| Icarus Verilog 13 | the real-number model in the channel bench, the encoder bench and its reset test |
+| Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | the encoder's flow (`flow/run_flow.py`) |
+| matplotlib | the datasheet curves (`make plots`), outside CI |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and xschem symbols |
 
 ## Design files
@@ -107,10 +110,13 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 | `spice/output_network.spice` | Coupled-coil transformer with Q = 12 on every winding at the carrier, Cd, Co and the centre-tap decoupling |
 | `layout/` | Magic Tcl scripts of the cell array and the tertiary switch (`make layout` writes build/layout/), with every size on the first lines |
 | `benches/` | ngspice decks (channel, dnl, band, stress, startup, network_ac, load_line and the two blocks' own), the common fixture, `stimulus.py` and its generated schedules, `measure.py` |
-| `tools/` | `network_search.py` (network values by AC nodal analysis), `merge_fingers.py` (merges the extracted array's fingers), `layout_png.py` (layout pictures) |
+| `model/` | The real-number model `brovane_model.sv`, its code sweep `codes_tb.sv`, the 256-QAM EVM script `evm.py` and the typical table `tables/tt.table` (written by the channel bench at tt and copied by `make model-table`) |
+| `rtl/` | The amplitude encoder, its self-checking bench around the model, its reset test and `run_encoder_bench.py` |
+| `flow/` | The encoder's stock OpenROAD flow: `config.mk`, the SDC, its Tcl hooks and `run_flow.py`, which routes the encoder and times it at the slow and fast Liberty corners with a 5% derate |
+| `tools/` | `network_search.py` (network values by AC nodal analysis), `merge_fingers.py` (merges the extracted array's fingers), `layout_png.py` (layout pictures), `dnl_yield.py` (the yield table of `make yield`), `datasheet_plots.py` (the datasheet curves) |
 | `tests/` | Tests of the measurement and the finger merge, and the planted faults in `tests/faults/` |
 | `signoff/` | `brovane.toml`, the locked `brovane.limits.toml`, `cell_array.toml`, `tertiary_switch.toml` and `pending` |
-| `doc/` | `load_line.md`, `design_review.rst`, the layout pictures and `notes/`, one note for each design failure met, with its cause and fix |
+| `doc/` | `datasheet.md` with its curves, `yield.csv`, `load_line.md`, `design_review.rst`, the layout pictures and `notes/`, one note for each design failure met, with its cause and fix |
 
 ![Cell array](doc/cell_array.png)
 
@@ -120,9 +126,11 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| channel | Codes 0, 1, 2, 4, 8, 16, 32, ..., 240, 255 at 2.2 GHz with band_sel = 1, each code 3 settling and 2 measured carrier cycles, then 255 with band_sel = 0 after 10 cycles | pout_dbm, de_pct, code0_dbc, ptotal_mw, pvddh_mw, pvddl_mw, de128_pct, step_ratio_min, pout_CODE_dbm |
-| dnl | Codes 0, 15, 16, 31, ..., 239, 240, 8 settling cycles for 16m-1 and 6 for the carry 16m, 2 measured cycles each | dnl_max_lsb, dnl_worst_code, vcas_pair_mv |
-| band | Full code at 1.7, 1.9, 2.1, 2.2, 2.3, 2.5 and 2.7 GHz in both states, 10 settling and 2 measured cycles | ripple_db, p_MHZ_sSTATE_dbm, best_MHZ_dbm |
+| channel | A command (`benches/channel.py`): codes 0, 1, 2, 4, 8, 16, 32, ..., 240, 255 at 2.2 GHz with band_sel = 1, each code 3 settling and 2 measured carrier cycles, then 255 with band_sel = 0 after 10 cycles; then the model table from that run, the model in Icarus at every code, and the EVM on the model | pout_dbm, de_pct, code0_dbc, ptotal_mw, pvddh_mw, pvddl_mw, de128_pct, step_ratio_min, pout_CODE_dbm, lsbW_weight_lsb, lsb_weight_err_lsb, model_pout_dbm, model_error_db, evm_db |
+| encoder | A command with no corners (`rtl/run_encoder_bench.py`): the encoder drives the model at its typical table through every code and both reset states, and the reset test starts from unknown state | failures, unknown_outputs |
+| flow | A command with no corners (`flow/run_flow.py`): the stock flow from RTL to routed GDS, then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate | setup_slack_ns, hold_slack_ns, drc_violations |
+| dnl | Codes 0, 15, 16, 31, ..., 239, 240, 8 settling cycles for 16m-1 and 6 for the carry 16m, 2 measured cycles each | dnl_max_lsb, dnl_worst_code, dnl_CODE_lsb, vcas_pair_mv |
+| band | Full code at 1.7, 1.9, 2.1, 2.2, 2.3, 2.5 and 2.7 GHz in both states, 10 settling and 2 measured cycles | ripple_db, p_MHZ_sSTATE_dbm, de_MHZ_sSTATE_pct, best_MHZ_dbm |
 | stress | Full code at 1.7, 2.2 and 2.7 GHz in both states, code 128, a step from code 0 to 255 at cycle 6, 20 cycles a run | hv_max_v, lv_max_v, logic_lv_max_v |
 | startup | Level shifter, cascode bias and tertiary switch from power-up in both supply orders and both band_sel values, 600 ns | settle_ns |
 | network_ac | AC design record of the output network at the seven band points, fundamental and third harmonic | rdiff, phase, Z at f and 3f, delivered power for a Thevenin and a current drive, efficiency, ripple_db, z3_ratio_max |

@@ -1,0 +1,120 @@
+# Brovane polar digital power amplifier
+
+Brovane is the final stage of a sub-3 GHz polar transmitter on IHP SG13G2. You give it the phase-modulated carrier as a differential clock and the 8-bit amplitude code, and it delivers the modulated carrier into 50 ohms through an on-chip transformer model. One differential channel holds 15 thermometer MSB cells and 4 binary LSB cells on each half. Every enabled cell is switched by the carrier, so the drain current, and with it the output amplitude, follows the number of enabled cells. The transformer's tertiary coil, closed by a switched capacitor, moves the band: with band_sel = 1 the capacitor is in and the channel serves the low band, with band_sel = 0 the high band.
+
+The macro is delivered with an amplitude encoder in SystemVerilog, a real-number model of the channel in SystemVerilog, and a 256-QAM EVM script that runs on the model.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| clk_p, clk_n | in | VDDL | Phase-modulated carrier, differential, from a 50-ohm source |
+| en_t0 to en_t14 | in | VDDL | Thermometer enables of the MSB cells, from the encoder |
+| en_b0 to en_b3 | in | VDDL | Binary enables of the LSB cells (1, 2, 4 and 8 LSB), from the encoder |
+| band_sel | in | VDDL | 1 closes the tertiary switch (low band), 0 opens it (high band) |
+| d_p, d_n | inout | VDDH | Drains, to the primary ends |
+| t_p, t_n | inout | | Tertiary winding ends |
+| vddh | supply | | Primary centre tap, cascode bias and level shifter |
+| vddl | supply | | Clock tapers, cell drivers and level-shifter input |
+| vss | ground | | Sources and substrate |
+
+The amplitude encoder (rtl/amplitude_encoder.sv) sits in front of the enables.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | Code clock, 250 MHz |
+| rst_n | in | Active-low reset. It clears every enable at once, with or without the clock, and must be released in step with clk |
+| code[7:0] | in | Amplitude code |
+| en_t[14:0] | out | en_t[i] is high when code[7:4] > i, one clock after the code |
+| en_b[3:0] | out | code[3:0], one clock after the code |
+
+Every enable comes straight from a flip-flop, so the cell drivers never see a decode glitch.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDH | 1.8 | 2.0 | 2.2 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Carrier | 1.7 | 2.2 | 2.7 | GHz |
+| Code rate | | 250 | | MHz |
+| Load | | 50 | | ohm |
+
+Use band_sel = 1 from 1.7 to 2.3 GHz and band_sel = 0 from 2.1 to 2.7 GHz. The level shifter of the tertiary switch is a latch, and it reaches its commanded state within 100 ns of both supplies being up, in either order.
+
+## Using the macro
+
+Drive the code through the encoder at 250 MHz. The amplitude is not linear in the code: the cells act as current sources at low codes and the drains compress near full code, so the output phase moves by a few degrees over the codes as well. Build a static lookup predistortion from the model's table at your corner: for each wanted amplitude pick the code of nearest model amplitude, and rotate the carrier phase by minus the model's phase at that code. model/evm.py does exactly this for its EVM figure.
+
+The model (model/brovane_model.sv) holds the output phasor at codes 0 and 16m and the four LSB weights, measured at codes 1, 2, 4 and 8 as fractions of the first segment. At a higher code an LSB adds its fraction of the local segment step, and above code 240 of the 224-to-240 step. The channel bench writes a table at each corner, and model/tables/tt.table is the typical one (`make model-table` copies it from the typical channel run). Read a table with `+model_table=PATH`.
+
+## Results
+
+Every figure below comes from one CI run, named under the table, at the corners of the specification:
+
+| Corner | Process | VDDH | VDDL | Temperature | Passives |
+|---|---|---|---|---|---|
+| tt | tt | 2.0 V | 1.2 V | 27 C | typical |
+| ss_hot | ss | 1.8 V | 1.08 V | 85 C | worst case |
+| ss_cold | ss | 1.8 V | 1.08 V | -40 C | worst case |
+| ff_hot | ff | 2.2 V | 1.32 V | 85 C | best case |
+| sf_cold | sf | 2.2 V | 1.08 V | -40 C | typical |
+
+The source column says where each figure comes from. "Extracted" means the cell array and the tertiary switch are simulated from their drawn layouts, with the drivers, clock tapers and cascode bias as schematics and the transformer as its lumped model. "Model" means the real-number model, built from the same run's transistor table at that corner.
+
+RESULTS_TABLE
+
+## Curves
+
+Output power and drain efficiency at full code against the carrier, in both tertiary states (band bench, tt, extracted):
+
+![Output and efficiency against frequency](band.png)
+
+AM-AM and AM-PM at 2.2 GHz, tt: the model at every code and the transistor table it was built from:
+
+![AM-AM and AM-PM](am_am_pm.png)
+
+The code staircase at 2.2 GHz, tt, transistors (extracted) against the model:
+
+![Code staircase](staircase.png)
+
+The 15 carry DNL values of each of the 40 mismatch seeds at ss_cold on the extracted array (`make yield`, doc/yield.csv):
+
+![Carry DNL over 40 seeds](dnl.png)
+
+YIELD_TEXT
+
+The drawn cell array (common-centroid MSB segments, mirrored halves) and the tertiary switch with its level shifter:
+
+![Cell array](cell_array.png)
+
+![Tertiary switch](tertiary_switch.png)
+
+## Changes from the 40-nm original
+
+Brovane carries the polar DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital Power Amplifier Using Reconfigurable Power-Combining Transformer" to SG13G2. These are the changes and their reasons.
+
+| Item | 40-nm original | Brovane | Reason |
+|---|---|---|---|
+| Process and supplies | 40-nm CMOS, 1.1 V logic and 2.5 V thick-oxide cells (Section V) | SG13G2, VDDL 1.08 to 1.32 V for the logic and switches, VDDH 1.8 to 2.2 V on the drains | SG13G2's sg13_lv devices take 1.32 V and its sg13_hv devices 3.63 V, so the switch is lv and the cascode hv |
+| Channels | two differential sub-DPAs combined by a reconfigurable power-combining transformer (Section II) | one differential channel | the specification asks for 16 dBm, which one channel gives; a second channel through a two-primary transformer is later work |
+| Amplitude resolution | 12 bits, 6 thermometer MSB and 6 binary LSB bits (Section IV) | 8 bits, 15 thermometer MSB and 4 binary LSB cells | 256-QAM at -30 dB EVM needs far less than 12 bits (the model gives about -51 dB at tt after predistortion), and 8 bits keep the array, the drivers and the simulations small |
+| Cell's class of operation | class-E switching unit cells (Section II) | a switched lv switch under an hv cascode whose gate is held at a fixed bias; the cells act as current sources above a knee near 0.5 V of drain and as switches below it (doc/load_line.md) | a class-E drain peaks near 3.6 x VDDH, about 7.8 V at 2.2 V, more than an lv switch under one hv cascode can hold (1.32 V plus 3.63 V); the fixed cascode gate keeps the switch's drain below the lv limit |
+| Cascode bias | thick-oxide cascode in every cell (Section IV) | a resistor divider to vcas = 0.72 x VDDH, decoupled by 100 pF of cap_cmim | vcas must follow VDDH to hold the lv switch under 1.32 V at 2.2 V, and the decoupling holds it through code steps (the dnl bench prints the shift as vcas_pair_mv); the ratio is 0.72 because the drawn array's wiring lifts an idle switch drain at a burst start |
+| Cell drivers | 2.5 V AND gates with buffers after level shifters from 1.1 V (Section II) | static CMOS gates on VDDL, with each output inverter on a local rail 40 to 60 mV below VDDL (rppd from VDDL, cap_cmim and a bleeder) | at the fast corner VDDL equals the 1.32 V lv limit, and the output inverter's overlap capacitance lifts a high output above its rail at every falling edge |
+| Network values | Cd 6.2 or 3.4 pF switched, Ct 2.5 or 0.6 pF, kps 0.74, kst 0.51, kpt 0.29, Lt/Ls about 0.25 (Section III) | primary 1.69 nH, secondary 2.27 nH, tertiary 2.27 nH, kps 0.77, kst 0.55, kpt 0.19, Cd 4.56 pF fixed, Co 0.71 pF, Ct 2.39 pF a half switched, Q = 12 on every winding | a 38-ohm differential drain load at 2.2 GHz with a third-harmonic impedance of 0.2 of the fundamental's, from one channel at 2 V |
+| Harmonic termination | a switched L-C trap with a transmission zero near 4 GHz in each sub-DPA (Section IV) | no trap; the drain capacitance and the network hold the third harmonic low at 2.2 GHz | the trap's switch and inductor are left for the two-channel version, in which the specification places it |
+| Tertiary switch | single thick-oxide transistor | an 800 um sg13_hv switch with a cross-coupled static level shifter of hv devices | the switch must reach 9 ohms at ss and 85 C, and the shifter's hv devices take VDDH on every node |
+
+## What is not modelled
+
+Supply, ground and substrate coupling are not modelled: the supplies are ideal sources and the substrate is one node. The code-zero figure therefore counts only the leakage through the disabled cells and their drivers, and a drawn macro on a real supply will read higher.
+
+The transformer is a lumped coupled-coil model with Q = 12 on every winding, and its couplings kpp and ktt between half-windings are estimates with no field solution behind them.
+
+The overstress rows cover the unit cells and the tertiary switch. The upstream logic (clock tapers and NAND2 gates) swings on VDDL and is outside those rows. Its largest node voltage, printed by the stress bench as logic_lv_max_v, is LOGIC_PEAK against its 1.32 V rail.
+
+## Open rows
+
+OPEN_ROWS
