@@ -85,8 +85,9 @@ First review
        to 8 reads 0.5 to 1.1 dB high.
      - high
      - The model scales the LSB contributions by the local segment step.
-     - ``model_agreement`` row. Status: the model is not built yet and
-       the row is pending.
+     - ``model_agreement`` row, ``channel`` bench, which builds the
+       model's table from its own run at every corner. Met at tt with
+       0.047 dB (``signoff sim`` of the channel at tt, extracted array).
    * - R8
      - One MSB step moves vcas by 2.5 mV with a 145 ns recovery.
      - medium
