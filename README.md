@@ -140,6 +140,16 @@ The dwells are counts of carrier cycles, chosen from long-dwell runs of the same
 
 Output amplitudes are lock-in I and Q integrals of the output over whole carrier cycles, taken by `benches/measure.py` from the waveform each deck writes. The step ratio and the DNL use phasor differences projected onto the direction of their staircase or segment, so a step that goes backwards is negative. Each bench prints its own CPU seconds (`cpu_s`).
 
+## Model, encoder and EVM
+
+The channel bench writes the model's table from its own transistor run at each corner: the output phasor at codes 0 and 16m, and the LSB weights measured at codes 1, 2, 4 and 8 as fractions of A(16) - A(0). The model (`model/brovane_model.sv`) adds an LSB's fraction of the local segment step at higher codes, and of the 224-to-240 step above code 240. The bench runs the model in Icarus at every code and prints the model's full-code output against the transistors' (model_error_db), the LSB weights in LSB (lsbW_weight_lsb) and their largest gap from the binary weights (lsb_weight_err_lsb, held to 0.5 LSB at tt by the project's own row lsb_weights). `model/evm.py` then computes 256-QAM EVM on the model's 256 codes after a static lookup predistortion: 4096 symbols with seed 1, root-raised-cosine shaping with a roll-off of 0.25 at 8 samples a symbol, the envelope peak mapped to the largest output, the inverse AM-AM and AM-PM from the model's codes and an ideal phase path, and the error over every sample after a least-squares complex gain (`python3 model/evm.py --help`).
+
+The encoder bench drives the model through the encoder with the typical table (`model/tables/tt.table`) and checks the enables, the zero enables under reset and a rising model output at every code step. The reset test starts with every signal unknown and counts unknown encoder outputs after reset is asserted and after it is released. The flow script routes the encoder with the stock OpenROAD flow at both Liberty corners (slow 1.08 V 125 C, fast 1.32 V -40 C) and times the routed design with OpenSTA at each corner alone, with the flow's extracted parasitics and a 5% derate on cell and net delays. The flow's parasitics are its nominal extraction at both corners, so the 5% net derate is the only RC margin.
+
+## Yield
+
+`make yield` runs the dnl bench at ss_cold over 40 fixed mismatch seeds on the extracted array (`signoff sim ... --samples 40`), then `tools/dnl_yield.py` writes `doc/yield.csv` (seed, dnl_max_lsb, worst carry, pass or fail and the 15 carry DNL values) and prints the yield with the failing seeds. It takes about 9 CPU hours and stays outside CI. YIELD_README
+
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure and reason, and every part not built yet: the model, the encoder and its flow, the EVM script, two planted faults, the datasheet and the 40-seed yield run. `make test` prints it at the end.
+`signoff/pending` lists every row that is not met, with its best figure and reason. `make test` prints it at the end.

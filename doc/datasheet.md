@@ -117,4 +117,13 @@ The overstress rows cover the unit cells and the tertiary switch. The upstream l
 
 ## Open rows
 
-OPEN_ROWS
+Four rows of the specification are not met. Each stays open in signoff/pending with its best figure, after analysis and at least three recorded attempts:
+
+| Row | Best figure | Where it misses | Record |
+|---|---|---|---|
+| output_power | OUT_BEST | ss_hot and ss_cold | doc/notes/slow-corner-knee-current.md, doc/load_line.md |
+| drain_efficiency | DE_BEST | ss_hot and ss_cold | the same |
+| band_flatness | BAND_BEST | tt | doc/notes/network-band-targets-conflict.md |
+| overstress_hv | HV_BEST | ff_hot at -40 C | doc/notes/overstress-hv-drain-peak.md |
+
+At the slow corners the cascode-limited cells carry too little current at VDDH = 1.8 V to reach 16 dBm, and the sizes that reached it (a 17.6 um cascode, 17.96 dBm and 29.8% at ss_hot) gave up the function, overstress_lv and dnl rows, which the present sizes meet. The band is 1.7 dB from flat at tt because the third-harmonic network favours 2.2 GHz, and the tertiary states move the output by 0.25 dB or less. The cascode's drain peak at ff, 2.2 V and -40 C exceeds 3.63 V when the carrier is at 1.7 GHz, worst with the switch open (a wrong band_sel), and reaches 3.66 V with the matching state.
