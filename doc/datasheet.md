@@ -1,6 +1,6 @@
 # Brovane polar digital power amplifier
 
-Brovane is the final stage of a sub-3 GHz polar transmitter on IHP SG13G2. You give it the phase-modulated carrier as a differential clock and the 8-bit amplitude code, and it delivers the modulated carrier into 50 ohms through an on-chip transformer model. One differential channel holds 15 thermometer MSB cells and 4 binary LSB cells on each half. Every enabled cell is switched by the carrier, so the drain current, and with it the output amplitude, follows the number of enabled cells. The transformer's tertiary coil, closed by a switched capacitor, moves the band: with band_sel = 1 the capacitor is in and the channel serves the low band, with band_sel = 0 the high band.
+Brovane is the final stage of a sub-3 GHz polar transmitter on IHP SG13G2. You give it the phase-modulated carrier as a differential clock and the 8-bit amplitude code, and it delivers the modulated carrier into 50 ohms through a centre-tapped transformer. The transformer lies outside the drawn core and is simulated as lumped coupled coils with Q = 12 on every winding. One differential channel holds 15 thermometer MSB cells and 4 binary LSB cells on each half. Every enabled cell is switched by the carrier, so the drain current, and with it the output amplitude, follows the number of enabled cells. The transformer's tertiary coil, closed by a switched capacitor, moves the band: with band_sel = 1 the capacitor is in and the channel serves the low band, with band_sel = 0 the high band.
 
 The macro is delivered with an amplitude encoder in SystemVerilog, a real-number model of the channel in SystemVerilog, and a 256-QAM EVM script that runs on the model.
 
