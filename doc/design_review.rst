@@ -86,8 +86,9 @@ First review
      - high
      - The model scales the LSB contributions by the local segment step.
      - ``model_agreement`` row, ``channel`` bench, which builds the
-       model's table from its own run at every corner. Met at tt with
-       0.047 dB (``signoff sim`` of the channel at tt, extracted array).
+       model's table from its own run at every corner. Met at every
+       corner, 0.047 dB at worst (tt), in the clean-clone CI run of
+       commit 0de0925 with the array extracted.
    * - R8
      - One MSB step moves vcas by 2.5 mV with a 145 ns recovery.
      - medium

@@ -67,3 +67,10 @@ def test_garbled_value_fails(tmp_path):
 
 def test_missing_values_file_fails(tmp_path):
     assert results_table.main([str(tmp_path / "values.csv")]) == 1
+
+
+@pytest.mark.parametrize("spec, worst", [({"max": 100}, "53.05"), ({"min": 0}, "27.18")])
+def test_many_values_show_the_worst(spec, worst):
+    values = [42.28, 53.05, 27.18, 33.41]
+    assert results_table.cell_text(spec, values) == f"{worst} (worst of 4)"
+    assert results_table.cell_text(spec, values[::-1]) == f"{worst} (worst of 4)"

@@ -160,6 +160,9 @@ def plot_dnl(yield_csv, out):
     fig, axis = plt.subplots()
     for row in measured:
         axis.plot(carries, [float(row[f"dnl_{code}"]) for code in carries], "-", color="tab:blue", alpha=0.25, lw=0.8)
+    means = [sum(float(row[f"dnl_{code}"]) for row in measured) / len(measured) for code in carries]
+    axis.plot(carries, means, "o-", color="tab:red", ms=3, lw=1.2, label="mean over the seeds")
+    axis.legend(fontsize=8, loc="upper right")
     for limit in (DNL_LIMIT_LSB, -DNL_LIMIT_LSB):
         axis.axhline(limit, color="k", lw=0.8, ls="--")
     passed = sum(1 for row in rows if row["result"] == "pass")

@@ -47,6 +47,14 @@ def holds(spec, value):
     return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
 
 
+def cell_text(spec, values):
+    """Up to two values as they are, more as the worst of them."""
+    if len(values) <= 2:
+        return ", ".join(f"{value:.4g}" for value in values)
+    worst = min(values) if "min" in spec and "max" not in spec else max(values)
+    return f"{worst:.4g} (worst of {len(values)})"
+
+
 def read_specs(paths):
     specs = []
     for path in paths:
@@ -82,7 +90,7 @@ def table(specs, values, pending):
         found = values.get(spec["name"])
         if not found:
             raise TableError(f"row {spec['name']} has no value in the run")
-        cells = [", ".join(f"{value:.4g}" for value in found.get(corner, [])) for corner in CORNERS]
+        cells = [cell_text(spec, found.get(corner, [])) for corner in CORNERS]
         every = [value for corner_values in found.values() for value in corner_values]
         status = "met" if all(holds(spec, value) for value in every) else "missed"
         if spec.get("stretch"):

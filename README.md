@@ -19,26 +19,34 @@ The design adapts the 40-nm DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital 
 
 ## Results
 
-The cell array and the tertiary switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), the tertiary switch and its level shifter from Magic's. The drivers, clock tapers and cascode bias are schematics with estimated wire loads, which is why signoff labels the figures "schematic". Every figure below is from the extracted array and switch, and comes from the clean-clone CI run of commit 0fa7e02 (`bash .ci/run` with an empty HOME, `signoff run signoff/brovane.toml`, 1372 s of wall time on 8 cores). The runs are deterministic, with fixed mismatch seeds: a second clean-clone CI run, of commit 704a4c9, gave every figure identical (1337 s, 133.5 CPU minutes).
+The cell array and the tertiary switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), the tertiary switch and its level shifter from Magic's. The drivers, clock tapers and cascode bias are schematics with estimated wire loads, which is why signoff labels the figures "schematic". The figures below come from the clean-clone CI run of commit 0de0925 (`bash .ci/run` with an empty HOME, `signoff run signoff/brovane.toml`, 1873 s of wall time on 8 cores, 156.5 CPU minutes), and `tools/results_table.py` wrote the table from that run's values. The transistor figures are identical, to the digits printed, to those of the two CI runs of the previous revision, with the same fixed mismatch seeds. The model rows come from the real-number model built from the same run's table at each corner; the encoder rows have no corner and stand in the tt column.
 
-| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
-|---|---|---|---|---|---|---|---|---|
-| output_power | channel.pout_dbm | at least 16 dBm | 20.07 | 14.18 | 15.11 | 21.59 | 20.35 | open |
-| drain_efficiency | channel.de_pct | at least 25% | 37.5 | 20.2 | 24.1 | 38.3 | 39.5 | open |
-| code_zero | channel.code0_dbc | at most -40 dBc | -109.2 | -101.5 | -103.8 | -110.3 | -109.6 | met |
-| supply_power | channel.ptotal_mw | at most 420 mW at tt | 360.5 (VDDH 271.0, VDDL 89.5) | | | | | met |
-| function_typical, function | channel.step_ratio_min | at least 0.25 | 0.551 | 0.915 | 0.918 | 0.316 | 0.750 | met |
-| band_flatness | band.ripple_db | at most 1.0 dB at tt | 1.71 | | | | | open |
-| dnl | dnl.dnl_max_lsb | at most 0.5 LSB, ss_cold, 2 seeds | | | 0.397, 0.393 | | | met |
-| overstress_hv | stress.hv_max_v | at most 3.63 V, ff_hot at -40 and 85 C | | | | 3.80, 3.46 | | open |
-| overstress_lv | stress.lv_max_v | at most 1.32 V, ff_hot at -40 and 85 C | | | | 1.269, 1.251 | | met |
-| startup | startup.settle_ns | at most 100 ns, VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V | 42.3 | 53.0 | 42.8 | 41.4 | 34.6 | met |
-| drain_efficiency_code128 (stretch) | channel.de128_pct | at least 15% at tt | 20.8 | | | | | met |
-| model_agreement, evm_256qam, encoder rows | | | | | | | | not built |
+| Row | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| output_power | channel.pout_dbm | at least 16 dBm | extracted | 20.07 | 14.18 | 15.11 | 21.59 | 20.35 | open |
+| drain_efficiency | channel.de_pct | at least 25 % | extracted | 37.52 | 20.24 | 24.08 | 38.34 | 39.53 | open |
+| band_flatness | band.ripple_db | at most 1 dB | extracted | 1.709 |  |  |  |  | open |
+| dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted |  |  | 0.3968, 0.3927 |  |  | met |
+| code_zero | channel.code0_dbc | at most -40 dBc | extracted | -109.2 | -101.5 | -103.8 | -110.3 | -109.6 | met |
+| overstress_hv | stress.hv_max_v | at most 3.63 V | extracted |  |  |  | 3.801, 3.464 |  | open |
+| overstress_lv | stress.lv_max_v | at most 1.32 V | extracted |  |  |  | 1.269, 1.251 |  | met |
+| supply_power | channel.ptotal_mw | at most 420 mW | extracted | 360.5 |  |  |  |  | met |
+| model_agreement | channel.model_error_db | at most 0.5 dB | model against extracted | 0.04668 | 0.0009875 | 0.0002594 | 0.0252 | 0.04247 | met |
+| function_typical | channel.step_ratio_min | at least 0.25 | extracted | 0.5512 |  |  |  |  | met |
+| function | channel.step_ratio_min | at least 0.25 | extracted | 0.5512 | 0.9147 | 0.9177 | 0.3157 | 0.7503 | met |
+| startup | startup.settle_ns | at most 100 ns | extracted | 42.28 (worst of 4) | 53.05 (worst of 4) | 42.82 (worst of 4) | 41.42 (worst of 4) | 34.62 (worst of 4) | met |
+| encoder_bench | encoder.failures | at most 0 | RTL and model in Icarus | 0 |  |  |  |  | met |
+| encoder_reset | encoder.unknown_outputs | at most 0 | RTL in Icarus | 0 |  |  |  |  | met |
+| encoder_setup_slack | flow.setup_slack_ns | at least 0 ns | routed encoder | 1.211 |  |  |  |  | met |
+| encoder_hold_slack | flow.hold_slack_ns | at least 0 ns | routed encoder | 0.1454 |  |  |  |  | met |
+| encoder_route | flow.drc_violations | at most 0 | routed encoder | 0 |  |  |  |  | met |
+| evm_256qam | channel.evm_db | at most -30 dB | model | -50.97 | -51.68 | -51.65 | -49.22 | -51.43 | met (stretch) |
+| drain_efficiency_code128 | channel.de128_pct | at least 15 % | extracted | 20.82 |  |  |  |  | met (stretch) |
+| lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table (extracted) | 0.06083 |  |  |  |  | met |
 
-At tt the full-code output is 20.07 dBm with 37.5% drain efficiency, 271.0 mW from VDDH and 89.5 mW from VDDL, and code 128 gives 15.19 dBm. The band bench gives the better state's output from 18.38 dBm (2.7 GHz) to 20.09 dBm (2.1 GHz), and the two tertiary states differ by 0.25 dB or less at every point, so the tertiary does not yet move the band. The stress figures are the cascode Vds (hv) and the switch Vds or Vgs (lv) at ff_hot, -40 C then 85 C. With band_sel matching the carrier the cascode peaks at 3.66 V (1.7 GHz, closed state, -40 C); the 3.80 V comes from 1.7 GHz in the open state. The upstream logic (clock tapers and NAND2 gates, outside the overstress rows) peaks at 1.452 V against its 1.32 V rail at -40 C. Each start-up figure is the worst of its four supply combinations.
+At tt the full-code output is 20.07 dBm with 37.5% drain efficiency, 271.0 mW from VDDH and 89.5 mW from VDDL, and code 128 gives 15.19 dBm. The model reads the full-code output within 0.047 dB of the transistors at every corner, and the 256-QAM EVM after lookup predistortion is -49.2 dB at worst (ff_hot). The band bench gives the better state's output from 18.38 dBm (2.7 GHz) to 20.09 dBm (2.1 GHz), and the two tertiary states differ by 0.25 dB or less at every point, so the tertiary does not yet move the band. The stress figures are the cascode Vds (hv) and the switch Vds or Vgs (lv) at ff_hot, -40 C then 85 C. With band_sel matching the carrier the cascode peaks at 3.66 V (1.7 GHz, closed state, -40 C); the 3.80 V comes from 1.7 GHz in the open state. The upstream logic (clock tapers and NAND2 gates, outside the overstress rows) peaks at 1.452 V against its 1.32 V rail at -40 C. The encoder's routed design has 1.211 ns of setup slack (slow corner) and 0.145 ns of hold slack (fast corner) with the 5% derate. The datasheet (`doc/datasheet.md`) holds the same table with the curves.
 
-The two drawn blocks pass their own configurations in the same run: `signoff/cell_array.toml` (drc, lvs, pex, the LSB weights over five mismatch samples at three corners, and the missing-via fault caught by lvs) and `signoff/tertiary_switch.toml` (drc, lvs, pex, and the closed switch's series resistance at four corners, 9 ohms or less).
+The two drawn blocks pass their own configurations in the same run: `signoff/cell_array.toml` (drc, lvs, pex, the LSB weights over five mismatch samples at three corners, and the missing-via fault caught by lvs) and `signoff/tertiary_switch.toml` (drc, lvs, pex, and the closed switch's series resistance at four corners, 9 ohms or less). The faults check of brovane.toml passes with its three faults: the level shifter's swapped gates (caught by startup), the LSB2 and LSB4 cells swapped (lsb_weights read 2.05 LSB) and the thermometer decode off by one (the encoder bench counted 481 failures).
 
 The sizes, and the attempts to meet the slow-corner rows, are in `doc/load_line.md`. Every design failure met on the way has a note in `doc/notes/`.
 
@@ -48,18 +56,22 @@ The short benches and the channel were run once, outside CI, at corners that cro
 
 ### CPU time
 
-CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). The whole run took 133.3 CPU minutes of user time (the `.ci/run` log), under the 180 of the budget, and no run took over 20 CPU minutes.
+CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). The whole run took 155.6 CPU minutes of user time and 0.9 of system time (the `.ci/run` log), under the 180 of the budget, and no run took over 20 CPU minutes; the longest was the band run at 997 s. The runs took 5 to 15% more CPU time than the same runs in the CI runs of the previous revision, with the same decks.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
-| channel | 488 | 350 | 364 | 550 | 453 |
-| dnl, two seeds | | | 833, 869 | | |
-| band | 880 | | | | |
-| stress, -40 and 85 C | | | | 820, 767 | |
-| startup, four supply combinations | 31.6 to 42.3 | 28.0 to 32.2 | 29.9 to 33.1 | 28.0 to 31.9 | 30.9 to 34.8 |
-| startup under the planted level-shifter fault | 35.0 to 38.2 | 34.2 to 41.6 | 32.4 to 38.6 | 36.1 to 40.5 | 33.0 to 36.5 |
-
-The drawn blocks' own benches (cell_array_dc and tertiary_switch_dc) did not print their CPU time in that run; they do from the next commit on.
+| channel (ngspice, model and EVM) | 561 | 366 | 420 | 634 | 517 |
+| dnl, two seeds | | | 970, 956 | | |
+| band | 997 | | | | |
+| stress, -40 and 85 C | | | | 917, 891 | |
+| startup, four supply combinations | 27.0 to 50.0 | 25.1 to 29.6 | 27.5 to 31.3 | 28.8 to 38.1 | 36.0 to 44.5 |
+| encoder (no corner) | 0.2 | | | | |
+| flow (no corner) | 82 | | | | |
+| startup under the planted level-shifter fault | 30.7 to 38.4 | 28.2 to 34.6 | 31.9 to 40.4 | 25.4 to 30.4 | 25.0 to 28.9 |
+| channel under the planted LSB swap | 448 | | | | |
+| encoder under the planted decode fault | 0.3 | | | | |
+| cell_array_dc, five seeds | 4.2 to 5.0 | | 4.3 to 5.7 | 3.9 to 5.4 | |
+| tertiary_switch_dc | 15.0 | 21.2 | 16.3 | 19.2 | |
 
 ## Ports
 
@@ -148,7 +160,7 @@ The encoder bench drives the model through the encoder with the typical table (`
 
 ## Yield
 
-`make yield` runs the dnl bench at ss_cold over 40 fixed mismatch seeds on the extracted array (`signoff sim ... --samples 40`), then `tools/dnl_yield.py` writes `doc/yield.csv` (seed, dnl_max_lsb, worst carry, pass or fail and the 15 carry DNL values) and prints the yield with the failing seeds. It takes about 9 CPU hours and stays outside CI. YIELD_README
+`make yield` runs the dnl bench at ss_cold over 40 fixed mismatch seeds on the extracted array (`signoff sim ... --samples 40`), then `tools/dnl_yield.py` writes `doc/yield.csv` (seed, dnl_max_lsb, worst carry, pass or fail and the 15 carry DNL values) and prints the yield with the failing seeds. It takes about 9 CPU hours and stays outside CI. It was run once, as the target's two commands, on the drawn array of commit 28114a8, whose extraction is the present one line for line. The dnl deck and schedule are unchanged since; the fixture has since dropped its include of the schematic array, which signoff replaces with the extracted one in every run. Its seeds 1 and 2 read 0.397 and 0.393 LSB, as the dnl row does in CI. The table was written by the present `tools/dnl_yield.py` from that run's waveforms. It passed 38 of 40 seeds: seed 10 read 0.591 LSB at the carry to code 240 and seed 31 read 0.574 LSB at the carry to code 32. Every carry reads about 0.25 LSB negative on average, because the binary cells deliver about 1.8% more than their share at ss_cold; `doc/notes/dnl-yield-carry-offset.md` has the analysis.
 
 ## Open items
 

@@ -51,7 +51,7 @@ The model (model/brovane_model.sv) holds the output phasor at codes 0 and 16m an
 
 ## Results
 
-Every figure below comes from one CI run, named under the table, at the corners of the specification:
+Every figure in the tables below comes from one CI run, named under the first table, at the corners of the specification:
 
 | Corner | Process | VDDH | VDDL | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -63,7 +63,53 @@ Every figure below comes from one CI run, named under the table, at the corners 
 
 The source column says where each figure comes from. "Extracted" means the cell array and the tertiary switch are simulated from their drawn layouts, with the drivers, clock tapers and cascode bias as schematics and the transformer as its lumped model. "Model" means the real-number model, built from the same run's transistor table at that corner.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| output_power | channel.pout_dbm | at least 16 dBm | extracted | 20.07 | 14.18 | 15.11 | 21.59 | 20.35 | open |
+| drain_efficiency | channel.de_pct | at least 25 % | extracted | 37.52 | 20.24 | 24.08 | 38.34 | 39.53 | open |
+| band_flatness | band.ripple_db | at most 1 dB | extracted | 1.709 |  |  |  |  | open |
+| dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted |  |  | 0.3968, 0.3927 |  |  | met |
+| code_zero | channel.code0_dbc | at most -40 dBc | extracted | -109.2 | -101.5 | -103.8 | -110.3 | -109.6 | met |
+| overstress_hv | stress.hv_max_v | at most 3.63 V | extracted |  |  |  | 3.801, 3.464 |  | open |
+| overstress_lv | stress.lv_max_v | at most 1.32 V | extracted |  |  |  | 1.269, 1.251 |  | met |
+| supply_power | channel.ptotal_mw | at most 420 mW | extracted | 360.5 |  |  |  |  | met |
+| model_agreement | channel.model_error_db | at most 0.5 dB | model against extracted | 0.04668 | 0.0009875 | 0.0002594 | 0.0252 | 0.04247 | met |
+| function_typical | channel.step_ratio_min | at least 0.25 | extracted | 0.5512 |  |  |  |  | met |
+| function | channel.step_ratio_min | at least 0.25 | extracted | 0.5512 | 0.9147 | 0.9177 | 0.3157 | 0.7503 | met |
+| startup | startup.settle_ns | at most 100 ns | extracted | 42.28 (worst of 4) | 53.05 (worst of 4) | 42.82 (worst of 4) | 41.42 (worst of 4) | 34.62 (worst of 4) | met |
+| encoder_bench | encoder.failures | at most 0 | RTL and model in Icarus | 0 |  |  |  |  | met |
+| encoder_reset | encoder.unknown_outputs | at most 0 | RTL in Icarus | 0 |  |  |  |  | met |
+| encoder_setup_slack | flow.setup_slack_ns | at least 0 ns | routed encoder | 1.211 |  |  |  |  | met |
+| encoder_hold_slack | flow.hold_slack_ns | at least 0 ns | routed encoder | 0.1454 |  |  |  |  | met |
+| encoder_route | flow.drc_violations | at most 0 | routed encoder | 0 |  |  |  |  | met |
+| evm_256qam | channel.evm_db | at most -30 dB | model | -50.97 | -51.68 | -51.65 | -49.22 | -51.43 | met (stretch) |
+| drain_efficiency_code128 | channel.de128_pct | at least 15 % | extracted | 20.82 |  |  |  |  | met (stretch) |
+| lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table (extracted) | 0.06083 |  |  |  |  | met |
+
+The table was written by `tools/results_table.py` from the values of the clean-clone CI run of commit 0de0925 (`bash .ci/run` with an empty HOME, `signoff run signoff/brovane.toml`, 1873 s of wall time on 8 cores and 156.5 CPU minutes). The encoder rows have no corner and stand in the tt column. The dnl cell holds the two fixed mismatch seeds of the row, the overstress cells the runs at -40 C and then 85 C, and a startup cell the worst of its four supply combinations (VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V). Rows judged "extracted" simulate the drawn array and tertiary switch from their extractions with the remaining blocks as schematics; signoff labels them "schematic" because the drivers, tapers and bias are not drawn.
+
+Other figures of the same run:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | sf_cold | Source |
+|---|---|---|---|---|---|---|
+| VDDH power at full code (mW) | 271.0 | 129.3 | 134.7 | 376.0 | 274.0 | extracted |
+| VDDL power at full code (mW) | 89.5 | 67.9 | 68.7 | 115.6 | 72.5 | extracted |
+| Output at code 128 (dBm) | 15.19 | 8.37 | 9.32 | 18.30 | 14.77 | extracted |
+| Model output at full code (dBm) | 20.12 | 14.18 | 15.11 | 21.61 | 20.39 | model |
+| LSB weights 1, 2, 4, 8 (LSB of the first MSB cell) | 1.009, 2.021, 4.049, 8.061 | 1.012, 2.027, 4.072, 8.086 | 1.019, 2.040, 4.097, 8.116 | 1.006, 2.018, 4.038, 8.049 | 1.018, 2.043, 4.107, 8.126 | model table (extracted) |
+
+The overstress rows cover the unit cells and the tertiary switch. The upstream logic (clock tapers and NAND2 gates), which swings rail to rail on VDDL, peaks at 1.452 V at ff_hot and -40 C and 1.447 V at 85 C against its 1.32 V rail (logic_lv_max_v of the stress bench, extracted run). The largest vcas shift between paired dnl readings is 0.113 mV.
+
+The band bench (tt, extracted) gives these full-code figures:
+
+| Carrier (GHz) | 1.7 | 1.9 | 2.1 | 2.2 | 2.3 | 2.5 | 2.7 |
+|---|---|---|---|---|---|---|---|
+| band_sel 1, output (dBm) | 18.91 | 19.81 | 20.09 | 20.03 | 19.83 | 19.13 | 18.22 |
+| band_sel 0, output (dBm) | 18.73 | 19.70 | 20.06 | 20.07 | 19.97 | 19.37 | 18.38 |
+| band_sel 1, drain efficiency (%) | 27.1 | 35.5 | 38.2 | 37.3 | 35.3 | 29.7 | 24.4 |
+| band_sel 0, drain efficiency (%) | 26.4 | 35.9 | 39.9 | 39.7 | 38.1 | 32.0 | 25.1 |
+
+The two states differ by 0.25 dB or less in output, so the tertiary does not yet move the band as intended; band_sel 0 gives 1.7 to 2.8 points more drain efficiency from 2.1 to 2.5 GHz.
 
 ## Curves
 
@@ -83,7 +129,7 @@ The 15 carry DNL values of each of the 40 mismatch seeds at ss_cold on the extra
 
 ![Carry DNL over 40 seeds](dnl.png)
 
-YIELD_TEXT
+The yield run (the two commands of `make yield` on the drawn array of commit 28114a8, whose extraction equals the present one; extracted array, ss_cold, seeds 1 to 40) passed 38 of 40 seeds against the 0.5 LSB of the dnl row. Seed 10 read 0.591 LSB at the carry to code 240 and seed 31 read 0.574 LSB at the carry to code 32. The carries centre on -0.25 LSB with a spread of 0.10 LSB, because the binary cells together deliver about 15.3 LSB against the first MSB cell's 16 at ss_cold, so a carry step is short by about a quarter of an LSB before mismatch.
 
 The drawn cell array (common-centroid MSB segments, mirrored halves) and the tertiary switch with its level shifter:
 
@@ -113,7 +159,7 @@ Supply, ground and substrate coupling are not modelled: the supplies are ideal s
 
 The transformer is a lumped coupled-coil model with Q = 12 on every winding, and its couplings kpp and ktt between half-windings are estimates with no field solution behind them.
 
-The overstress rows cover the unit cells and the tertiary switch. The upstream logic (clock tapers and NAND2 gates) swings on VDDL and is outside those rows. Its largest node voltage, printed by the stress bench as logic_lv_max_v, is LOGIC_PEAK against its 1.32 V rail.
+The overstress rows cover the unit cells and the tertiary switch. The upstream logic (clock tapers and NAND2 gates) swings on VDDL and is outside those rows. Its largest node voltage, printed by the stress bench as logic_lv_max_v, is 1.452 V at ff_hot and -40 C against its 1.32 V rail (see Results).
 
 ## Open rows
 
@@ -121,9 +167,9 @@ Four rows of the specification are not met. Each stays open in signoff/pending w
 
 | Row | Best figure | Where it misses | Record |
 |---|---|---|---|
-| output_power | OUT_BEST | ss_hot and ss_cold | doc/notes/slow-corner-knee-current.md, doc/load_line.md |
-| drain_efficiency | DE_BEST | ss_hot and ss_cold | the same |
-| band_flatness | BAND_BEST | tt | doc/notes/network-band-targets-conflict.md |
-| overstress_hv | HV_BEST | ff_hot at -40 C | doc/notes/overstress-hv-drain-peak.md |
+| output_power | 14.18 dBm at ss_hot, 15.11 dBm at ss_cold | ss_hot and ss_cold | doc/notes/slow-corner-knee-current.md, doc/load_line.md |
+| drain_efficiency | 20.2% at ss_hot, 24.1% at ss_cold | ss_hot and ss_cold | the same |
+| band_flatness | 1.71 dB | tt | doc/notes/network-band-targets-conflict.md |
+| overstress_hv | 3.80 V (3.46 V at 85 C) | ff_hot at -40 C | doc/notes/overstress-hv-drain-peak.md |
 
 At the slow corners the cascode-limited cells carry too little current at VDDH = 1.8 V to reach 16 dBm, and the sizes that reached it (a 17.6 um cascode, 17.96 dBm and 29.8% at ss_hot) gave up the function, overstress_lv and dnl rows, which the present sizes meet. The band is 1.7 dB from flat at tt because the third-harmonic network favours 2.2 GHz, and the tertiary states move the output by 0.25 dB or less. The cascode's drain peak at ff, 2.2 V and -40 C exceeds 3.63 V when the carrier is at 1.7 GHz, worst with the switch open (a wrong band_sel), and reaches 3.66 V with the matching state.
