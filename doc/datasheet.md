@@ -113,6 +113,8 @@ The two states differ by 0.25 dB or less in output, so the tertiary does not yet
 
 ## Curves
 
+The curves are drawn by `tools/datasheet_plots.py` (`make plots`) from the CI run named under Results and from doc/yield.csv, and the layout pictures by `tools/layout_png.py`.
+
 Output power and drain efficiency at full code against the carrier, in both tertiary states (band bench, tt, extracted):
 
 ![Output and efficiency against frequency](band.png)
