@@ -56,7 +56,7 @@ The short benches and the channel were run once, outside CI, at corners that cro
 
 ### CPU time
 
-CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). The whole run took 155.6 CPU minutes of user time and 0.9 of system time (the `.ci/run` log), under the 180 of the budget, and no run took over 20 CPU minutes; the longest was the band run at 997 s. The runs took 5 to 15% more CPU time than the same runs in the CI runs of the previous revision, with the same decks.
+CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). The whole run took 155.6 CPU minutes of user time and 0.9 of system time (the `.ci/run` log), under the 180 of the budget, and no run took over 20 CPU minutes; the longest was the band run at 997 s. The runs took 5 to 15% more CPU time than the same runs in the CI runs of the previous revision, with the same decks. A second clean-clone CI run, of commit 892f0bf (which adds only documents, plots, the pending list's closed parts and the results table's tests), gave the same results table and exited 0, but took 173.1 CPU minutes of user time and 1.0 of system time (2067 s of wall time): the same decks ran 10 to 15% slower again, with the band run at 1141 s, the dnl runs at 1091 and 1088 s and the stress runs at 1087 and 1022 s. The CPU time of one deck varies by that much from run to run on this machine, so the margin under the 180-minute budget and the 20 minutes a run is small, and the band, dnl and stress runs are the first to cut if it shrinks.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
