@@ -342,9 +342,8 @@ proc column_slot {row column} {
 # Name a segment's switch drain net after its schematic instance (xm3_xp1_mid)
 # MSB cell K takes columns K and (columns - 1 - K), segments 0 and 1 in row 0 and 2 and 3 in row 1.
 proc mid_name {half row column index} {
-    global quads columns lsb_gate
+    global quads columns lsb_gate lsb_instance
     set gate [lindex [lindex [column_slot $row $column] [expr {$index + 1}]] 0]
-    global lsb_instance
     switch -- [expr {$gate - $lsb_gate}] {
         0 { return $lsb_instance(8)_x${half}[expr {$row}]_mid }
         1 { return $lsb_instance(4)_x${half}0_mid }

@@ -147,7 +147,7 @@ Brovane carries the polar DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital Po
 |---|---|---|---|
 | Process and supplies | 40-nm CMOS, 1.1 V logic and 2.5 V thick-oxide cells (Section V) | SG13G2, VDDL 1.08 to 1.32 V for the logic and switches, VDDH 1.8 to 2.2 V on the drains | SG13G2's sg13_lv devices take 1.32 V and its sg13_hv devices 3.63 V, so the switch is lv and the cascode hv |
 | Channels | two differential sub-DPAs combined by a reconfigurable power-combining transformer (Section II) | one differential channel | the specification asks for 16 dBm, which one channel gives; a second channel through a two-primary transformer is later work |
-| Amplitude resolution | 12 bits, 6 thermometer MSB and 6 binary LSB bits (Section IV) | 8 bits, 15 thermometer MSB and 4 binary LSB cells | 256-QAM at -30 dB EVM needs far less than 12 bits (the model gives about -51 dB at tt after predistortion), and 8 bits keep the array, the drivers and the simulations small |
+| Amplitude resolution | 12 bits, 6 thermometer MSB and 6 binary LSB bits (Section IV) | 8 bits, 15 thermometer MSB and 4 binary LSB cells | 256-QAM at -30 dB EVM needs far less than 12 bits (the model gives -51.0 dB at tt after predistortion in the CI run under Results), and 8 bits keep the array, the drivers and the simulations small |
 | Cell's class of operation | class-E switching unit cells (Section II) | a switched lv switch under an hv cascode whose gate is held at a fixed bias; the cells act as current sources above a knee near 0.5 V of drain and as switches below it (doc/load_line.md) | a class-E drain peaks near 3.6 x VDDH, about 7.8 V at 2.2 V, more than an lv switch under one hv cascode can hold (1.32 V plus 3.63 V); the fixed cascode gate keeps the switch's drain below the lv limit |
 | Cascode bias | thick-oxide cascode in every cell (Section IV) | a resistor divider to vcas = 0.72 x VDDH, decoupled by 100 pF of cap_cmim | vcas must follow VDDH to hold the lv switch under 1.32 V at 2.2 V, and the decoupling holds it through code steps (the dnl bench prints the shift as vcas_pair_mv); the ratio is 0.72 because the drawn array's wiring lifts an idle switch drain at a burst start |
 | Cell drivers | 2.5 V AND gates with buffers after level shifters from 1.1 V (Section II) | static CMOS gates on VDDL, with each output inverter on a local rail 40 to 60 mV below VDDL (rppd from VDDL, cap_cmim and a bleeder) | at the fast corner VDDL equals the 1.32 V lv limit, and the output inverter's overlap capacitance lifts a high output above its rail at every falling edge |
@@ -174,4 +174,4 @@ Four rows of the specification are not met. Each stays open in signoff/pending w
 | band_flatness | 1.71 dB | tt | doc/notes/network-band-targets-conflict.md |
 | overstress_hv | 3.80 V (3.46 V at 85 C) | ff_hot at -40 C | doc/notes/overstress-hv-drain-peak.md |
 
-At the slow corners the cascode-limited cells carry too little current at VDDH = 1.8 V to reach 16 dBm, and the sizes that reached it (a 17.6 um cascode, 17.96 dBm and 29.8% at ss_hot) gave up the function, overstress_lv and dnl rows, which the present sizes meet. The band is 1.7 dB from flat at tt because the third-harmonic network favours 2.2 GHz, and the tertiary states move the output by 0.25 dB or less. The cascode's drain peak at ff, 2.2 V and -40 C exceeds 3.63 V when the carrier is at 1.7 GHz, worst with the switch open (a wrong band_sel), and reaches 3.66 V with the matching state.
+At the slow corners the cascode-limited cells carry too little current at VDDH = 1.8 V to reach 16 dBm, and the sizes that reached it (a 17.6 um cascode, 17.96 dBm and 29.8% at ss_hot with the array extracted, attempt 3 of doc/notes/slow-corner-knee-current.md) gave up the function, overstress_lv and dnl rows, which the present sizes meet. The band is 1.7 dB from flat at tt because the third-harmonic network favours 2.2 GHz, and the tertiary states move the output by 0.25 dB or less. The cascode's drain peak at ff, 2.2 V and -40 C exceeds 3.63 V when the carrier is at 1.7 GHz, worst with the switch open (a wrong band_sel), and reaches 3.66 V with the matching state (the stress bench's per-run peaks, extracted array, read from the log of the CI run of the previous revision, whose stress figures equal these).
