@@ -187,6 +187,11 @@ def bench(folder, header, netlist, corner, view, simulate_first=True):
     phasor_by_code = {code: m.phasor for code, m in staircase.items()}
     carrier_hz = staircase[0].window.carrier_hz
 
+    # Measure the vcas sag at the step from code 0 to 255
+    step_file, step_times = measure.load_vcas_step(SCHEDULE)
+    waves = measure.read_waveforms(folder / step_file)
+    figures["vcas_step_mv"] = measure.vcas_step_mv(waves, *step_times)
+
     # Write the model table
     table = folder / "model.table"
     table.write_text(table_text(phasor_by_code, corner, view, carrier_hz, load_ohm, state), encoding="utf-8")

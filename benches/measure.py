@@ -309,6 +309,46 @@ def load_schedule(path, bench):
     return load_ohm, windows
 
 
+def load_vcas_step(path):
+    """The vcas step record of a schedule: before_s, step_s and stop_s, in order."""
+    path = Path(path)
+    try:
+        schedule = json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: unreadable schedule ({error})") from None
+    record = schedule.get("vcas_step") if isinstance(schedule, dict) else None
+    if not isinstance(record, dict):
+        raise MeasureError(f"{path}: no vcas_step record")
+    where = f"{path}: vcas_step"
+    file = record.get("file")
+    if not isinstance(file, str) or not file:
+        raise MeasureError(f"{where}: missing file")
+    times = [_number(record, key, where) for key in ("before_s", "step_s", "stop_s")]
+    if not times[0] < times[1] < times[2]:
+        raise MeasureError(f"{where}: before_s, step_s and stop_s are not in order")
+    return file, times
+
+
+def vcas_step_mv(waves, before_s, step_s, stop_s):
+    """Largest excursion of vcas after a code step against its mean before, in mV.
+
+    A sag reads positive and a rise negative, whichever is larger.
+    """
+    if not waves.vcas:
+        raise MeasureError(f"{waves.path}: no cascode column")
+    time = waves.time
+    if before_s < time[0] or stop_s > time[-1]:
+        raise MeasureError(f"{waves.path}: vcas step {before_s:.9g} s to {stop_s:.9g} s lies outside the run")
+    vcas = waves.columns[waves.vcas]
+    before = window_mean(time, vcas, before_s, step_s, POINTS_PER_CYCLE)
+    after = (time >= step_s) & (time <= stop_s)
+    if after.sum() < 2:
+        raise MeasureError(f"{waves.path}: fewer than two samples after the vcas step")
+    sag = before - float(vcas[after].min())
+    rise = float(vcas[after].max()) - before
+    return 1e3 * (sag if sag >= rise else -rise)
+
+
 # Window measurement
 
 def measure_window(waves, window):

@@ -39,6 +39,11 @@ DNL_SETTLE_CYCLES = 8
 DNL_CARRY_SETTLE_CYCLES = 6
 BAND_SETTLE_CYCLES = 10
 
+# vcas step at the end of the channel run: code 0, then 255 for about one code period
+# The sag peaks within a carrier cycle of the step, so 5 cycles after it hold the minimum.
+STEP_ZERO_CYCLES = 4
+STEP_AFTER_CYCLES = 5
+
 BAND_POINTS_HZ = [1.7e9, 1.9e9, 2.1e9, 2.2e9, 2.3e9, 2.5e9, 2.7e9]
 
 
@@ -112,14 +117,30 @@ def dnl_schedule():
              MEASURE_CYCLES) for code in codes]
 
 
-def write_stepped(name, steps, title):
+def vcas_step(edges, time, state):
+    """Append code 0 then 255 after time; return the step's record and the new stop."""
+    period = 1.0 / CARRIER_HZ
+    edges.append((time, pin_levels(0, state)))
+    step = time + STEP_ZERO_CYCLES * period
+    edges.append((step, pin_levels(255, state)))
+    stop = step + STEP_AFTER_CYCLES * period
+    record = {"file": "", "carrier_hz": CARRIER_HZ, "before_s": step - period,
+              "step_s": step, "stop_s": stop}
+    return record, stop
+
+
+def write_stepped(name, steps, title, step_tail=False):
     edges, windows, stop = stepped(steps, CARRIER_HZ, START_CYCLES)
     for window in windows:
         window["name"] = f"c{window['code']}_s{window['state']}"
         window["file"] = f"{name}.dat"
+    schedule = {"bench": name, "load_ohm": LOAD_OHM, "windows": windows}
+    if step_tail:
+        record, stop = vcas_step(edges, stop, steps[-1][1])
+        record["file"] = f"{name}.dat"
+        schedule["vcas_step"] = record
     (OUT / f"{name}.inc").write_text(
         pwl_sources(edges, title) + f".param tstop={stop + 2 / CARRIER_HZ:.6e}\n")
-    schedule = {"bench": name, "load_ohm": LOAD_OHM, "windows": windows}
     (OUT / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
 
 
@@ -167,7 +188,8 @@ def main():
     OUT.mkdir(exist_ok=True)
     print("writing channel schedule")
     write_stepped("channel", channel_schedule(),
-                  "Channel staircase at 2.2 GHz, then full code in the other tertiary state")
+                  "Channel staircase at 2.2 GHz, full code in the other tertiary state, "
+                  "then a step from code 0 to 255", step_tail=True)
     print("writing dnl schedule")
     write_stepped("dnl", dnl_schedule(), "Carry codes 16m-1 and 16m at 2.2 GHz")
     print("writing band schedule")

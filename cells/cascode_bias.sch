@@ -8,25 +8,29 @@ T {Brovane cascode bias} -560 -560 0 0 0.5 0.5 {}
 C {iopin.sym} -560 -420 0 0 {name=p1 lab=vddh}
 C {opin.sym} -560 -390 0 0 {name=p2 lab=vcas}
 C {iopin.sym} -560 -360 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -320 0 0 {name=RT w=30u l=6.59u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -320 0 0 {name=RT w=30u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -350 0 -370 {lab=vddh}
 C {lab_pin.sym} 0 -370 0 1 {name=l1 sig_type=std_logic lab=vddh}
 N 0 -290 0 -270 {lab=vcas}
 C {lab_pin.sym} 0 -270 0 1 {name=l2 sig_type=std_logic lab=vcas}
-T {about 60 ohm} 130 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -120 0 0 {name=RB w=30u l=17.48u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 70 ohm, 7.3 mA at tt. Wide, so the contact
+resistance stays a small part of it} 130 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=MR l=0.45u w=68.6u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 0 -150 0 -170 {lab=vcas}
 C {lab_pin.sym} 0 -170 0 1 {name=l3 sig_type=std_logic lab=vcas}
+N -40 -120 -60 -120 {lab=vcas}
+C {lab_pin.sym} -60 -120 0 0 {name=l27 sig_type=std_logic lab=vcas}
 N 0 -90 0 -70 {lab=vss}
 C {lab_pin.sym} 0 -70 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {about 155 ohm. Both resistors are 30u wide, so the
-contacts track and vcas is 0.72 x vddh at every corner.
-An idle switch's drain sits at vcas less the cascode
-threshold, and the drawn array's drain-to-source
-wiring lifts it by about 0.09 V more at a burst start.
-At 0.745 x vddh that reached 1.35 V at ff, -40 C.
-The Thevenin 43 ohm keeps the recovery under 5 ns
-at the slow corners, 9.4 mA at 2 V.} 130 -140 0 0 0.2 0.2 {}
+N 0 -120 60 -120 {lab=vss}
+C {lab_pin.sym} 60 -120 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {replica of the cascode, 7 fingers of 9.8u at L 0.45u,
+diode-connected. vcas follows the hv threshold and
+mobility, so a finger's knee current spreads 2.11 from
+ss_hot to ff_hot (2.75 with a plain divider) and an
+idle switch drain moves little over process. A rppd
+in series with it spread the knee current more (2.18)
+and was left out.} 130 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=C1 model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 N 900 -230 900 -250 {lab=vcas}
 C {lab_pin.sym} 900 -250 0 1 {name=l5 sig_type=std_logic lab=vcas}

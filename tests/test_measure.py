@@ -597,3 +597,50 @@ def test_bad_no_data_folder():
     expect_failure(run_cli("band"), "give --dir or set SIGNOFF_DIR")
 
 
+
+
+# vcas step
+
+def vcas_waves(tmp_path, dip_v, step_s=10e-9, settle_s=1e-9):
+    """vcas at 1.5 V with a dip of dip_v starting at step_s and recovering in settle_s."""
+    time = np.linspace(0.0, 20e-9, 4001)
+    vcas = 1.5 - dip_v * np.clip((time - step_s) / 0.2e-9, 0.0, 1.0) * np.exp(-np.clip(time - step_s, 0.0, None) / settle_s)
+    path = tmp_path / "step.dat"
+    columns = {name: 0.0 * time for name in COLUMNS}
+    columns.update({"time": time, "v(xdut.vcas)": vcas})
+    write_data(path, columns)
+    return measure.read_waveforms(path)
+
+
+@pytest.mark.parametrize("dip", [0.030, 0.002])
+def test_vcas_step_known_sag(tmp_path, dip):
+    waves = vcas_waves(tmp_path, dip)
+    sag = measure.vcas_step_mv(waves, 9.5e-9, 10e-9, 12e-9)
+    assert sag == pytest.approx(1e3 * dip * math.exp(-0.2), rel=0.05)
+
+
+def test_vcas_step_rise_reads_negative(tmp_path):
+    waves = vcas_waves(tmp_path, -0.010)
+    assert measure.vcas_step_mv(waves, 9.5e-9, 10e-9, 12e-9) < -5.0
+
+
+def test_vcas_step_outside_run(tmp_path):
+    waves = vcas_waves(tmp_path, 0.030)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.vcas_step_mv(waves, 19e-9, 19.5e-9, 21e-9)
+
+
+def test_vcas_step_record(tmp_path):
+    path = tmp_path / "channel.json"
+    path.write_text(json.dumps({"vcas_step": {"file": "channel.dat", "before_s": 1e-9, "step_s": 2e-9, "stop_s": 3e-9}}))
+    assert measure.load_vcas_step(path) == ("channel.dat", [1e-9, 2e-9, 3e-9])
+
+
+@pytest.mark.parametrize("record", [None, {"before_s": 1e-9, "step_s": 2e-9, "stop_s": 3e-9},
+                                    {"file": "a.dat", "before_s": 2e-9, "step_s": 1e-9, "stop_s": 3e-9},
+                                    {"file": "a.dat", "before_s": 1e-9, "step_s": "x", "stop_s": 3e-9}])
+def test_bad_vcas_step_record(tmp_path, record):
+    path = tmp_path / "channel.json"
+    path.write_text(json.dumps({"vcas_step": record} if record else {"windows": []}))
+    with pytest.raises(measure.MeasureError):
+        measure.load_vcas_step(path)
