@@ -19,7 +19,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Run the channel at the typical corner and print its figures
+# Say how long the channel takes, because it prints nothing until its figures.
 main: netlists layout extract
+	@echo "main: channel bench at tt (signoff sim), about 10 CPU minutes with no output until its figures"
 	$(SIGNOFF) sim signoff/brovane.toml channel --corner tt
 
 # Copy the model table of the typical channel run into model/tables
@@ -58,6 +60,7 @@ LAYOUTS := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUT_DIR := build/layout
 
 layout:
+	@echo "layout: drawing $(words $(LAYOUTS)) cells with Magic, a few seconds"
 	@mkdir -p $(LAYOUT_DIR)
 	@set -e; for cell in $(LAYOUTS); do \
 	  echo "drawing $$cell"; \
@@ -74,11 +77,13 @@ layout:
 # Magic writes one device a finger, 1150 in all, which simulates five times slower
 # than the schematic's 268 devices with the same nets and capacitances.
 extract: netlists layout
+	@echo "extract: cell_array through Magic, then merging its fingers, about 10 seconds"
 	@$(SIGNOFF) extract signoff/cell_array.toml cell_array
 	@$(PYTHON) tools/merge_fingers.py build/extracted/cell_array.spice build/extracted/cell_array_merged.spice
 
 # Judge every configuration, then print what is still open
 signoff: netlists layout extract
+	@echo "signoff: judging $(words $(CONFIGS)) configurations, about 35 minutes of wall time and 170 CPU minutes on 8 cores"
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -86,15 +91,21 @@ signoff: netlists layout extract
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# Announce the whole test before its first prerequisite runs
+# A target without commands prints nothing of its own, so the line is printed while make reads this file.
+ifneq ($(filter test,$(MAKECMDGOALS)),)
+$(info test: netlists, layout, extraction, schedule check, unit tests and signoff, about 35 minutes of wall time and 170 CPU minutes on 8 cores)
+endif
 test: netlists layout extract stimulus-check unit-tests signoff
 
 # Repeat the dnl run over 40 fixed mismatch seeds at ss_cold and record the yield
-# It takes about 9 CPU-hours, so it stays outside CI.
+# A seed takes about 16 CPU minutes, so the run stays outside CI.
 YIELD_SEEDS ?= 40
 YIELD_JOBS ?= 5
 YIELD_DIR := build/yield
 
 yield: netlists layout extract
+	@echo "yield: dnl bench at ss_cold over $(YIELD_SEEDS) seeds, $(YIELD_JOBS) at a time, about 16 CPU minutes a seed"
 	$(SIGNOFF) sim signoff/brovane.toml dnl --corner ss_cold --samples $(YIELD_SEEDS) -j $(YIELD_JOBS) --out $(YIELD_DIR)
 	$(PYTHON) tools/dnl_yield.py $(YIELD_DIR) doc/yield.csv
 

@@ -26,7 +26,7 @@ First review
        5 ohms of switch resistance a half gives 15.4 to 16.4 dBm, under
        the 16 dBm row once band-edge loss is counted.
      - high
-     - The drain load is 34 ohms at 2.2 GHz. The unit finger (4.2 um lv,
+     - The drain load is 39.6 ohms at 2.2 GHz (``network_ac`` at tt). The unit finger (4.2 um lv,
        9.8 um hv) was set by a width sweep at tt within the 420 mW supply
        row, because the cells turned out to be limited by the cascode's
        current rather than by their on-resistance.

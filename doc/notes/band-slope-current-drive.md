@@ -4,7 +4,7 @@ The network's AC design gave 0.27 dB of ripple over the six band points, but the
 
 ## Cause
 
-The AC design drives the drains from a Thevenin source of pi x Ron, as for a resistive switch. In the transient the cells are current sources limited by their cascodes, so output power follows the real part of the drain load, which falls from about 38 ohms at 1.7 GHz to 30.5 ohms at 2.7 GHz. That slope alone is about 1 dB. The tertiary state also leads by less than expected: the high-band state is better from 1.9 GHz up, 2.2 GHz included.
+The AC design drives the drains from a Thevenin source of pi x Ron, as for a resistive switch. In the transient the cells are current sources limited by their cascodes, so output power follows the real part of the drain load. That resistance is not monotone over the band. In the present network (`signoff sim signoff/brovane.toml network_ac --corner tt`) it rises from 28.7 ohms at 1.7 GHz to 42.2 ohms at 2.1 GHz in the closed state and falls to 27.7 ohms at 2.7 GHz, and in the open state it peaks at 48.6 ohms at 2.1 GHz. Among the seven band points both states peak at 2.1 GHz, so the output falls towards both band edges. A pure current drive gives 3.34 dB of ripple (ripple_current_db) and the Thevenin drive of the AC design 0.46 dB (ripple_db), and the cells lie between the two. The tertiary state also leads by less than expected: the high-band state is better from 1.9 GHz up, 2.2 GHz included.
 
 ## Fix
 

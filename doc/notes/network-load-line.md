@@ -2,7 +2,7 @@
 
 This retune was made for a 19.6 um, later 17.6 um, cascode. The wider cascode was given up (doc/notes/slow-corner-knee-current.md), and the network was then adopted with the first-cut cells, with Cd raised to 4.56 pF for their smaller drain capacitance and 0.66 pF of drain wiring (the present array extracts 0.41 pF, so each drain carries about 0.25 pF less than this design assumed).
 
-The network is tuned for the cells' load line at 2.2 GHz in the closed state (band_sel 1). It presents 38.4 ohms at -15 degrees between the drains, holds the third-harmonic drain impedance at 0.20 of the fundamental's, and passes 76.0% of the drain power to 50 ohms (network AC bench, tt).
+The network is tuned for the cells' load line at 2.2 GHz in the closed state (band_sel 1). With the first-cut cells it presents 39.6 ohms at -11 degrees between the drains, holds the third-harmonic drain impedance at 0.20 of the fundamental's, and passes 75.9% of the drain power to 50 ohms (`signoff sim signoff/brovane.toml network_ac --corner tt`). The 19.6 um design below had 38.4 ohms at -15 degrees and 76.0%.
 
 | Element | Value |
 |---|---|
@@ -23,7 +23,7 @@ At the slow corner the cells are current-limited, so a higher drain load raises 
 
 | Network | ss_hot output, DE | tt output, DE, total supply | ff_hot last step | ff_hot drain peak |
 |---|---|---|---|---|
-| Rdiff 38.4 ohms, Cd 4.05 pF (present) | 18.10 dBm, 29.3% | 21.43 dBm, 36.4%, 444 mW | 0.271 | 4.56 V |
+| Rdiff 38.4 ohms, Cd 4.05 pF (chosen) | 18.10 dBm, 29.3% | 21.43 dBm, 36.4%, 444 mW | 0.271 | 4.56 V |
 | Rdiff 41.6 ohms, Cd 3.49 pF | 18.27 dBm, 30.8% | 21.24 dBm, 35.9%, 431 mW | 0.254 | 4.65 V |
 
 The 41.6-ohm network is only 0.004 above the last-step limit and 0.05 V above the estimated drain peak, so the 38.4-ohm network is used. Neither meets the typical supply power of 420 mW, which needs less power on the cell side. The cascode finger was then narrowed to 17.6 um and the drivers were resized (doc/load_line.md), and Cd was raised from 4.05 to 4.25 pF to take the place of the smaller device capacitance (2.07 pF a half at 2 V, mean of switch off and on).

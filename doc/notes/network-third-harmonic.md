@@ -10,11 +10,11 @@ Above its resonance the primary tank is set by the drain capacitance. With a dra
 
 ## Fix
 
-The network now carries 6.4 pF a drain (Cd 4.05 pF on top of the devices' 2.31 pF). At 2.2 GHz in the closed state the third harmonic sees 7.8 ohms against a 38-ohm fundamental, a ratio of 0.20. The ratio rises towards the bottom of the band, where the drain load turns inductive, and it is highest at 1.7 GHz in the open state.
+The network now carries about 6.1 pF a drain (Cd 4.56 pF, the first-cut devices' 1.14 pF and 0.41 pF of drawn drain wiring). The figures below were printed by `signoff sim signoff/brovane.toml network_ac --corner tt` on the present network. At 2.2 GHz in the closed state the third harmonic sees 8.2 ohms against a 40.4-ohm fundamental (39.6 ohms real), a ratio of 0.20. The ratio rises towards the bottom of the band, where the drain load turns inductive, and it is highest at 1.7 GHz in the open state (z3_ratio_max = 0.351).
 
 | Frequency | 1.7 GHz | 1.9 GHz | 2.1 GHz | 2.2 GHz | 2.3 GHz | 2.5 GHz | 2.7 GHz |
 |---|---|---|---|---|---|---|---|
-| Ratio, closed state | 0.29 | 0.22 | 0.20 | 0.20 | 0.20 | 0.22 | 0.22 |
-| Ratio, open state | 0.33 | 0.25 | 0.22 | 0.22 | 0.22 | 0.23 | 0.24 |
+| Ratio, closed state | 0.31 | 0.23 | 0.20 | 0.20 | 0.21 | 0.22 | 0.22 |
+| Ratio, open state | 0.35 | 0.27 | 0.23 | 0.22 | 0.22 | 0.23 | 0.24 |
 
-Note that the open state at 1.7 GHz is outside its band, so it is met only when band_sel is wrong. The searches that held it under 0.3 in both states all settled at kps 0.56 to 0.58 and 70 to 71% passive efficiency at 2.2 GHz, 5 points below the present network.
+The budget of 0.3 is missed at 1.7 GHz in both states. The open state there is outside its band and is reached only when band_sel is wrong, but the closed state reads 0.311 inside its own band. The searches that held the ratio under 0.3 in both states all settled at kps 0.56 to 0.58 and 70 to 71% passive efficiency at 2.2 GHz, 5 points below the present network.
