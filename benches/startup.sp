@@ -59,8 +59,25 @@ K4 La4 Lb4 {k_tert}
 
 .control
 set num_threads=1
-save v(vddh1) v(vddl1) v(vddh3) v(vddl3) v(xts1.g) v(xts2.g) v(xts3.g) v(xts4.g) v(vcas1)
+save v(vddh1) v(vddl1) v(vddh3) v(vddl3) v(vcas1)
+save v(xts1.g) v(xts2.g) v(xts3.g) v(xts4.g)
+save v(xts1.x1.q) v(xts2.x1.q) v(xts3.x1.q) v(xts4.x1.q)
+save v(xts1.x1.qb) v(xts2.x1.qb) v(xts3.x1.qb) v(xts4.x1.qb)
 tran 100p 0.6u
+
+* Start every measure below zero
+* A failed meas keeps the value it had, so each one must be positive afterwards.
+let vdd_final = -1
+let vlogic_final = -1
+let h_up1 = -1
+let l_up1 = -1
+let h_up3 = -1
+let l_up3 = -1
+let cross1 = -1
+let cross2 = -1
+let cross3 = -1
+let cross4 = -1
+let vcas_end = -1
 
 * Find when both supplies of each order are within 1% of their final values
 meas tran vdd_final find v(vddh1) at=0.59u
@@ -71,11 +88,23 @@ meas tran h_up1 when v(vddh1)=$&vdd_99 rise=1
 meas tran l_up1 when v(vddl1)=$&vlogic_99 rise=1
 meas tran h_up3 when v(vddh3)=$&vdd_99 rise=1
 meas tran l_up3 when v(vddl3)=$&vlogic_99 rise=1
+if vdd_final <= 0 or vlogic_final <= 0 or h_up1 <= 0 or l_up1 <= 0 or h_up3 <= 0 or l_up3 <= 0
+  echo "startup: a supply measure failed"
+  quit 1
+end
 let up_vddh_first = max(h_up1, l_up1)
 let up_vddl_first = max(h_up3, l_up3)
 echo "supplies up at $&up_vddh_first s (vddh first) and $&up_vddl_first s (vddl first)"
 
-* Measure the gate error beyond 10% of VDDH about its commanded rail.
+* Take the worst error of the switch gate and both latch nodes
+* The latch nodes are held too, because the buffers restore a full-swing gate
+* behind a latch that has lost its cross-coupling.
+let miss1 = max(abs(v(xts1.g)), max(abs(v(xts1.x1.q)), abs(v(xts1.x1.qb) - vdd_final)))
+let miss2 = max(abs(v(xts2.g) - vdd_final), max(abs(v(xts2.x1.q) - vdd_final), abs(v(xts2.x1.qb))))
+let miss3 = max(abs(v(xts3.g)), max(abs(v(xts3.x1.q)), abs(v(xts3.x1.qb) - vdd_final)))
+let miss4 = max(abs(v(xts4.g) - vdd_final), max(abs(v(xts4.x1.q) - vdd_final), abs(v(xts4.x1.qb))))
+
+* Measure the error beyond 10% of VDDH about the commanded rails
 * The error is forced positive until the supplies are up and negative in the last
 * nanosecond, so its last zero crossing always exists and marks the settling.
 let band = 0.1*vdd_final
@@ -83,14 +112,18 @@ let t_end = 0.599u
 let before1 = time lt up_vddh_first
 let before3 = time lt up_vddl_first
 let last = time gt t_end
-let err1 = (abs(v(xts1.g)) - band)*(1 - before1)*(1 - last) + before1 - last
-let err2 = (abs(v(xts2.g) - vdd_final) - band)*(1 - before1)*(1 - last) + before1 - last
-let err3 = (abs(v(xts3.g)) - band)*(1 - before3)*(1 - last) + before3 - last
-let err4 = (abs(v(xts4.g) - vdd_final) - band)*(1 - before3)*(1 - last) + before3 - last
+let err1 = (miss1 - band)*(1 - before1)*(1 - last) + before1 - last
+let err2 = (miss2 - band)*(1 - before1)*(1 - last) + before1 - last
+let err3 = (miss3 - band)*(1 - before3)*(1 - last) + before3 - last
+let err4 = (miss4 - band)*(1 - before3)*(1 - last) + before3 - last
 meas tran cross1 when err1=0 cross=LAST
 meas tran cross2 when err2=0 cross=LAST
 meas tran cross3 when err3=0 cross=LAST
 meas tran cross4 when err4=0 cross=LAST
+if cross1 <= 0 or cross2 <= 0 or cross3 <= 0 or cross4 <= 0
+  echo "startup: a settling measure failed"
+  quit 1
+end
 let settle1 = max(0, (cross1 - up_vddh_first)*1e9)
 let settle2 = max(0, (cross2 - up_vddh_first)*1e9)
 let settle3 = max(0, (cross3 - up_vddl_first)*1e9)
@@ -102,6 +135,10 @@ echo "settle_ns = $&settle_ns"
 
 * Report the bias ratio at the end for information
 meas tran vcas_end avg v(vcas1) from=0.5u to=0.59u
+if vcas_end <= 0
+  echo "startup: the bias measure failed"
+  quit 1
+end
 let vcas_ratio = vcas_end/vdd_final
 echo "vcas_ratio = $&vcas_ratio"
 shell sh $ROOT/benches/cpu_seconds.sh

@@ -119,7 +119,7 @@ foreach run 1 2 3 4 5 6 7 8
 
   * level shifter, every node against both rails
   let vddh = v(vddh)
-  foreach node xtert.g xtert.gb xtert.x1_qb xtert.x1_inb
+  foreach node xtert.g xtert.gb xtert.x1_q xtert.x1_qb xtert.x1_inb
     let level = v(xdut.{$node})
     let peak = max(vecmax(abs(level)), vecmax(abs(vddh - level)))
     if peak > $hvmax

@@ -14,6 +14,7 @@ set shifter {
     MI1 {nmos 2 1}  MI2 {pmos 4 2}
     MN1 {nmos 16 8} MP1 {pmos 2 1}
     MN2 {nmos 16 8} MP2 {pmos 2 1}
+    MO1 {nmos 8 4}  MO2 {pmos 16 8}
     MB1 {nmos 8 4}  MB2 {pmos 16 8}
 }
 
@@ -132,10 +133,10 @@ rect m3 [expr {$plate_x - 0.1}] [expr {-$res_y + $res_end - 0.15}] [expr {$res_x
 puts "tertiary_switch: drawing the level shifter"
 set gb_y [expr {-$finger_w / 2.0 - 3.0}]
 set pmos_y [expr {$gb_y - 3.5}]
-set nmos_y [expr {$pmos_y - 7.0}]
-set tracks {outb 0 out 1 qb 2 inb 3 in 4}
-set gate_rise -1.4
-set bias_rise 8.0
+set nmos_y [expr {$pmos_y - 7.7}]
+set tracks {outb 0 out 1 q 2 qb 3 inb 4 in 5}
+set gate_rise 1.0
+set bias_rise 14.0
 set track_ends [list in -21.0 out $gate_rise outb $bias_rise]
 proc track_y {net} {
     global tracks nmos_y
@@ -148,15 +149,17 @@ proc drop {x y net} {
     jumper $x $y [track_y $net]
     dict lappend track_ends $net $x
 }
-set column_a -16.46
+# Every drop and rise sits 0.6 um or more from any other, so their Metal4 never meets.
+set column_a -17.4
 set columns [list \
-    MI1 $column_a                          MI2 [expr {$column_a - 1.5}] \
-    MN1 [expr {$column_a + 8.095}]         MP1 [expr {$column_a + 9.595}] \
-    MN2 [expr {$column_a + 19.095}]        MP2 [expr {$column_a + 20.595}] \
-    MB1 [expr {$column_a + 28.435}]        MB2 [expr {$column_a + 31.935}]]
+    MI1 $column_a  MI2 -18.9 \
+    MN1 -10.5      MP1 -12.0 \
+    MN2 -1.0       MP2 -7.5 \
+    MO1 7.0        MO2 0.5 \
+    MB1 13.5       MB2 11.0]
 set wiring {
-    MI1 {in inb}  MN1 {in qb}  MN2 {inb out}  MB1 {out outb}
-    MI2 {in inb}  MP1 {out qb} MP2 {qb out}   MB2 {out outb}
+    MI1 {in inb}  MN1 {in qb}  MN2 {inb q}  MO1 {qb out}  MB1 {q outb}
+    MI2 {in inb}  MP1 {q qb}   MP2 {qb q}   MO2 {qb out}  MB2 {q outb}
 }
 
 foreach {name size} $shifter {
