@@ -57,6 +57,31 @@ Xarr d_p d_n
 + vcas vss cell_array
 Xbias vddh vcas vss cascode_bias
 
+* vcas charge cancellation
+* Enabling a cell pulls its cascode sources down and draws charge from vcas. Each
+* enable injects the opposite charge through a cap_cmim scaled with its cell's
+* fingers, 100 fF for an MSB cell. The charge drawn grows faster from ss_cold to
+* ff_hot than VDDL does, so the value splits the error between the two corners.
+Xcq_t0 en_t0 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t1 en_t1 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t2 en_t2 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t3 en_t3 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t4 en_t4 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t5 en_t5 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t6 en_t6 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t7 en_t7 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t8 en_t8 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t9 en_t9 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t10 en_t10 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t11 en_t11 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t12 en_t12 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t13 en_t13 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_t14 en_t14 vcas cap_cmim w=8.16u l=8.16u m=1
+Xcq_b0 en_b0 vcas cap_cmim w=2.04u l=2.04u m=1
+Xcq_b1 en_b1 vcas cap_cmim w=2.89u l=2.89u m=1
+Xcq_b2 en_b2 vcas cap_cmim w=4.08u l=4.08u m=1
+Xcq_b3 en_b3 vcas cap_cmim w=5.77u l=5.77u m=1
+
 * Band switch
 Xtert t_p t_n band_sel vddh vddl vss tertiary_switch
 .ends channel
