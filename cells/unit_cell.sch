@@ -32,3 +32,16 @@ C {lab_pin.sym} 20 90 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 20 40 20 70 {lab=vss}
 T {switch, 4.2u a finger at L 0.13u
 nf fingers, nf=4 by default} 150 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MK l=2u w='nf*0.15u' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 10 420 -10 {lab=mid}
+C {lab_pin.sym} 420 -10 0 1 {name=l20 sig_type=std_logic lab=mid}
+N 380 40 360 40 {lab=mid}
+C {lab_pin.sym} 360 40 0 0 {name=l21 sig_type=std_logic lab=mid}
+N 420 70 420 90 {lab=vss}
+C {lab_pin.sym} 420 90 0 1 {name=l22 sig_type=std_logic lab=vss}
+N 420 40 480 40 {lab=vss}
+C {lab_pin.sym} 480 40 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {keeper, 0.15u a finger at L 2u, diode-connected.
+It holds a disabled switch drain near 0.9 V, where
+the cascode's leakage alone left it at 1.27 V at
+ff_hot, and passes a few microamps while enabled} 560 20 0 0 0.2 0.2 {}

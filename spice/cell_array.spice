@@ -17,36 +17,40 @@ Xn3 d_n g_n vcas vss unit_cell nf=4
 * LSB cells, both halves
 * Every cell driver is sized for 16 fingers. The LSB cells make up the rest of
 * that gate load with dummy lv gates of the unit finger's width (4.2 um), so
-* each driver sees the same load, the same edge and the same local-rail drop
-* as an MSB driver.
+* each driver sees the same edge and the same local-rail drop as an MSB driver.
+* A dummy has every diffusion on vss, so it lacks the Miller charge of a real
+* switch, whose drain falls as its gate rises. The dummies are therefore about
+* 1.35 times the missing fingers (11, 16, 18 and 18 for the 8, 4, 2 and 1 cells);
+* with exactly the missing fingers each LSB finger gave 0.8 to 1.2% more than an
+* MSB finger and every carry read low.
 .subckt lsb8_cell d_p d_n g_p g_n vcas vss
 Xp0 d_p g_p vcas vss unit_cell nf=4
 Xp1 d_p g_p vcas vss unit_cell nf=4
 Xn0 d_n g_n vcas vss unit_cell nf=4
 Xn1 d_n g_n vcas vss unit_cell nf=4
-XMdum_p vss g_p vss vss sg13_lv_nmos w=33.6u l=0.13u ng=8
-XMdum_n vss g_n vss vss sg13_lv_nmos w=33.6u l=0.13u ng=8
+XMdum_p vss g_p vss vss sg13_lv_nmos w=46.2u l=0.13u ng=11
+XMdum_n vss g_n vss vss sg13_lv_nmos w=46.2u l=0.13u ng=11
 .ends lsb8_cell
 
 .subckt lsb4_cell d_p d_n g_p g_n vcas vss
 Xp0 d_p g_p vcas vss unit_cell nf=4
 Xn0 d_n g_n vcas vss unit_cell nf=4
-XMdum_p vss g_p vss vss sg13_lv_nmos w=50.4u l=0.13u ng=12
-XMdum_n vss g_n vss vss sg13_lv_nmos w=50.4u l=0.13u ng=12
+XMdum_p vss g_p vss vss sg13_lv_nmos w=67.2u l=0.13u ng=16
+XMdum_n vss g_n vss vss sg13_lv_nmos w=67.2u l=0.13u ng=16
 .ends lsb4_cell
 
 .subckt lsb2_cell d_p d_n g_p g_n vcas vss
 Xp0 d_p g_p vcas vss unit_cell nf=2
 Xn0 d_n g_n vcas vss unit_cell nf=2
-XMdum_p vss g_p vss vss sg13_lv_nmos w=58.8u l=0.13u ng=14
-XMdum_n vss g_n vss vss sg13_lv_nmos w=58.8u l=0.13u ng=14
+XMdum_p vss g_p vss vss sg13_lv_nmos w=75.6u l=0.13u ng=18
+XMdum_n vss g_n vss vss sg13_lv_nmos w=75.6u l=0.13u ng=18
 .ends lsb2_cell
 
 .subckt lsb1_cell d_p d_n g_p g_n vcas vss
 Xp0 d_p g_p vcas vss unit_cell nf=1
 Xn0 d_n g_n vcas vss unit_cell nf=1
-XMdum_p vss g_p vss vss sg13_lv_nmos w=63u l=0.13u ng=15
-XMdum_n vss g_n vss vss sg13_lv_nmos w=63u l=0.13u ng=15
+XMdum_p vss g_p vss vss sg13_lv_nmos w=75.6u l=0.13u ng=18
+XMdum_n vss g_n vss vss sg13_lv_nmos w=75.6u l=0.13u ng=18
 .ends lsb1_cell
 
 * Cell array
