@@ -5,11 +5,14 @@ set lv_width 4.2
 set lv_length 0.13
 set hv_width 9.8
 set hv_length 0.45
+set keeper_width 0.15
+set keeper_length 2.0
 set segment_fingers 4
 set msb_cells 15
 
 # Set pitches and straps
 set column_gap 1.0
+set keeper_gap 0.3
 set mid_gap 1.2
 set tap_height 0.6
 set stub_width 0.3
@@ -72,20 +75,27 @@ proc place {cell x y orientation} {
 
 # Draw each device size once, as its own cell
 proc device {kind fingers} {
-    global lv_width lv_length hv_width hv_length device_box
+    global lv_width lv_length hv_width hv_length keeper_width keeper_length device_box
     set name cell_array_${kind}_nf$fingers
     if {[info exists device_box($name)]} {
         return $name
     }
+    # Leave the keeper's gate unjoined. With conn_gates, the Metal1 of a lone finger's gate
+    # contact runs past its poly to 0.145 um of the diffusion contact (M1.b).
+    set joined [expr {$kind ne "keeper"}]
     if {$kind eq "hv"} {
         set parameters [dict merge [sg13g2::sg13_hv_nmos_defaults] \
             [list w $hv_width l $hv_length nf $fingers topc 1 botc 0]]
+    } elseif {$kind eq "keeper"} {
+        set parameters [dict merge [sg13g2::sg13_lv_nmos_defaults] \
+            [list w [expr {$fingers * $keeper_width}] l $keeper_length nf 1 topc 1 botc 0]]
+        set kind lv
     } else {
         set parameters [dict merge [sg13g2::sg13_lv_nmos_defaults] \
             [list w $lv_width l $lv_length nf $fingers topc 0 botc 1]]
     }
     # Draw no vias on the device, since its own Metal2 pieces are too small (M2.d)
-    set parameters [dict merge $parameters {viasrc 0 viadrn 0 viagate 0 conn_gates 1 doports 0}]
+    set parameters [dict merge $parameters [list viasrc 0 viadrn 0 viagate 0 conn_gates $joined doports 0]]
     new_cell $name
     box values 0 0 0 0
     sg13g2::sg13_${kind}_nmos_draw $parameters
@@ -145,17 +155,22 @@ proc source_stripe {x} {
 }
 
 # Draw one slot, upright, with x = 0 at its centre and y = 0 at the bottom of its tap strip
-# Each device is {x fingers role}. A "cell" device is a cascode over a switch. A "dummy" is a
-# switch with every diffusion on vss, given as {x fingers dummy cascode_x side}, with a shorted
-# cascode of one segment at cascode_x whose gate is tied on the given side.
+# Each device is {x fingers role}. A "cell" device is a cascode over a switch, with its keeper
+# on the left of the switch. A "dummy" is a switch with every diffusion on vss, given as
+# {x fingers dummy cascode_x side}, with a shorted cascode of one segment at cascode_x whose
+# gate is tied on the given side.
 proc slot {name devices tap_x} {
     global lv_length hv_length stub_width tap_height levels device_box bar_inset slot_devices segment_fingers
+    global keeper_gap
     dict with levels {}
     set slot_devices($name) $devices
     foreach entry $devices {
         lassign $entry x fingers role
         device lv $fingers
         device hv [expr {$role eq "cell" ? $fingers : $segment_fingers}]
+        if {$role eq "cell"} {
+            device keeper $fingers
+        }
     }
     new_cell $name
 
@@ -204,9 +219,31 @@ proc slot {name devices tap_x} {
         set hv [device hv $fingers]
         place $hv $x [expr {$hv_bar + $bar_inset - [lindex $device_box($hv) 3]}] 0
 
+        # Place the keeper upright, left of the switch
+        # Turned by 270 degrees, its diffusion contacts lie at top (mid) and bottom (vss) and
+        # its poly contact on the outer side.
+        set keeper [device keeper $fingers]
+        set keeper_half_height [lindex $device_box($keeper) 2]
+        set keeper_half_width [lindex $device_box($keeper) 3]
+        set keeper_x [expr {$x + [lindex $device_box($lv) 0] - $keeper_gap - $keeper_half_width}]
+        set keeper_y [expr {$lv_top - $keeper_half_height}]
+        set keeper_top [expr {$keeper_y + $keeper_half_height}]
+        place $keeper $keeper_x $keeper_y 270
+
+        # Tie the keeper gate to its top contact and lift both to the drain bar
+        set riser_left [expr {$keeper_x - 0.08}]
+        rect metal1 [expr {$keeper_x - $keeper_half_width + 0.07}] [expr {$keeper_top - 0.62}] \
+            [expr {$keeper_x + 0.18}] $keeper_top
+        rect metal1 $riser_left [expr {$keeper_top - 0.3}] [expr {$keeper_x + 0.18}] $mid
+
+        # Strap the keeper bottom contact to the outer switch source
+        set keeper_bottom [expr {$keeper_y - $keeper_half_height}]
+        rect metal1 [expr {$keeper_x + 0.02}] [expr {$keeper_bottom + 0.02}] \
+            [expr {[stripe_x $x $lv_length $fingers 0] + 0.1}] [expr {$keeper_bottom + 0.25}]
+
         # Join the switch drains to the cascode sources
         set last_odd [expr {$fingers - 1 + $fingers % 2}]
-        set left [expr {min([stripe_x $x $hv_length $fingers 0], [stripe_x $x $lv_length $fingers 1]) - 0.13}]
+        set left [expr {min([stripe_x $x $hv_length $fingers 0] - 0.13, [stripe_x $x $lv_length $fingers 1] - 0.13, $riser_left)}]
         set right [expr {max([stripe_x $x $hv_length $fingers $fingers], [stripe_x $x $lv_length $fingers $last_odd]) + 0.13}]
         rect metal1 $left [expr {$mid - 0.15}] $right [expr {$mid + 0.15}]
         for {set k 0} {$k <= $fingers} {incr k} {
@@ -232,26 +269,38 @@ proc slot {name devices tap_x} {
     rect via5 [expr {$tap_x - 0.31}] [expr {$tap_height / 2 - 0.31}] [expr {$tap_x + 0.31}] [expr {$tap_height / 2 + 0.31}]
 }
 
-# Read the LSB cells' gate ports from the schematic netlist
+# Read the LSB cells' gate ports and dummies from the schematic netlist
 # The LSB slots are drawn by size, and the netlist says which gate port and instance each
-# size has, so the drawn array and the schematic array keep one wiring between them.
+# size has and how many dummy fingers it carries, so the drawn array and the schematic
+# array keep one wiring and one gate load between them.
 set netlist [file join [file dirname [file normalize [info script]]] .. spice cell_array.spice]
 set handle [open $netlist r]
-set inside 0
+set inside ""
 foreach line [split [read $handle] "\n"] {
-    if {[regexp {^\.subckt\s+cell_array\s} $line]} { set inside 1 }
-    if {$inside && [regexp {^\.ends} $line]} { set inside 0 }
-    if {$inside && [regexp -nocase {^(X\S+)\s+d_p\s+d_n\s+g_p(\d+)\s+g_n(\d+)\s+vcas\s+vss\s+lsb(\d+)_cell\s*$} $line -> instance port_p port_n weight]} {
+    regexp {^\.subckt\s+(\S+)} $line -> inside
+    if {[regexp {^\.ends} $line]} { set inside "" }
+    if {$inside eq "cell_array" && [regexp -nocase {^(X\S+)\s+d_p\s+d_n\s+g_p(\d+)\s+g_n(\d+)\s+vcas\s+vss\s+lsb(\d+)_cell\s*$} $line -> instance port_p port_n weight]} {
         if {$port_p != $port_n} { error "cell_array: $instance has gate ports g_p$port_p and g_n$port_n" }
         set lsb_port($weight) $port_p
         set lsb_instance($weight) [string tolower $instance]
+    }
+    if {[regexp {^lsb(\d+)_cell$} $inside -> weight] && [regexp -nocase {^XMdum_([pn])\s+vss\s+g_([pn])\s+vss\s+vss\s+sg13_lv_nmos\s+w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)\s*$} $line -> half gate_half width length fingers]} {
+        if {$half ne $gate_half || abs($width - $fingers * $lv_width) > 1e-6 || abs($length - $lv_length) > 1e-6} {
+            error "cell_array: dummy of lsb${weight}_cell is not $fingers unit fingers: $line"
+        }
+        set dummy_fingers($weight,$half) $fingers
     }
 }
 close $handle
 foreach weight {8 4 2 1} {
     if {![info exists lsb_port($weight)]} { error "cell_array: no lsb${weight}_cell in $netlist" }
+    if {![info exists dummy_fingers($weight,p)] || ![info exists dummy_fingers($weight,n)]} {
+        error "cell_array: no dummies of lsb${weight}_cell in $netlist"
+    }
+    if {$dummy_fingers($weight,p) != $dummy_fingers($weight,n)} { error "cell_array: lsb${weight}_cell has unequal dummies" }
 }
 puts "cell_array: LSB gate ports 8:g$lsb_port(8) 4:g$lsb_port(4) 2:g$lsb_port(2) 1:g$lsb_port(1) from $netlist"
+puts "cell_array: LSB dummy fingers 8:$dummy_fingers(8,p) 4:$dummy_fingers(4,p) 2:$dummy_fingers(2,p) 1:$dummy_fingers(1,p)"
 
 # Map a gate track to its port number
 proc port_of {gate} {
@@ -273,7 +322,6 @@ set pitch [expr {[device_width hv $segment_fingers] + $column_gap}]
 set quads [expr {$msb_cells + 1}]
 set columns [expr {2 * $quads}]
 set lsb_gate $msb_cells
-set full_load [expr {4 * $segment_fingers}]
 
 slot cell_array_segment [list [list 0 $segment_fingers cell]] [expr {-$pitch / 2 + 0.75}]
 
@@ -287,22 +335,21 @@ slot cell_array_lsb_pair [list [list $x_2 2 cell] [list $x_1 1 cell]] [expr {-$s
 
 # Close the row ends
 # The gate-load dummies of the LSB cells close the switch rows, and each carries a shorted
-# cascode dummy in the place of one more column. Each is {row side gate fingers}.
-set dummies [list \
-    [list 0 -1 [expr {$lsb_gate + 1}] [expr {$full_load - $segment_fingers}]] \
-    [list 0 1 $lsb_gate [expr {$full_load - 2 * $segment_fingers}]] \
-    [list 1 -1 [expr {$lsb_gate + 3}] [expr {$full_load - 1}]] \
-    [list 1 1 [expr {$lsb_gate + 2}] [expr {$full_load - 2}]]]
+# cascode dummy in the place of one more column. Each is {row side weight}.
+set dummies [list {0 -1 4} {0 1 8} {1 -1 1} {1 1 2}]
 set lv_half [expr {[device_width lv $segment_fingers] / 2}]
 set row_end 0
 foreach dummy $dummies {
-    lassign $dummy row side gate fingers
+    lassign $dummy row side weight
+    set fingers $dummy_fingers($weight,p)
+    set gate [expr {$lsb_gate + [lsearch {8 4 2 1} $weight]}]
+    set name cell_array_lsb${weight}_dummy
     set width [device_width lv $fingers]
     set centre [expr {$side * (($columns - 1) / 2.0 * $pitch + $pitch - $lv_half + $width / 2)}]
     set cascode_x [expr {$side * ($columns + 1) / 2.0 * $pitch - $centre}]
-    slot cell_array_dummy_$fingers [list [list 0 $fingers dummy $cascode_x $side]] [expr {$side * ($width / 2 - 0.6)}]
+    slot $name [list [list 0 $fingers dummy $cascode_x $side]] [expr {$side * ($width / 2 - 0.6)}]
     set row_end [expr {max($row_end, abs($centre) + $width / 2 + 0.3, abs($centre + $cascode_x) + $pitch / 2)}]
-    lappend dummy_at($row) [list $centre cell_array_dummy_$fingers $gate]
+    lappend dummy_at($row) [list $centre $name $gate]
 }
 
 # Order the tracks from the row 0 side of the channel
@@ -357,7 +404,8 @@ proc mid_name {half row column index} {
 # Place the array
 # The p half lies above the differential axis (y = 0) and the n half is its mirror image.
 # Each MSB cell takes columns c and (columns - 1 - c) in both rows of a half, so that its
-# four segments share the half's centre.
+# four segments share the half's centre. The right half's slots are mirrored, so that every
+# keeper faces away from the centre line and each MSB cell's segments are mirror images.
 puts "cell_array: placing [expr {4 * $columns}] slots"
 new_cell cell_array
 foreach half {p n} sign {1 -1} {
@@ -368,11 +416,12 @@ foreach half {p n} sign {1 -1} {
 
         for {set column 0} {$column < $columns} {incr column} {
             set x [expr {($column - ($columns - 1) / 2.0) * $pitch}]
+            set mirror [expr {$column < $quads ? 1 : -1}]
             set content [column_slot $row $column]
             set name [lindex $content 0]
-            place $name $x $y0 $orientation
+            place $name $x $y0 [expr {$mirror > 0 ? $orientation : ($orientation eq "v" ? 180 : "h")}]
             foreach stub [lrange $content 1 end] {
-                lappend stubs($half,[lindex $stub 0]) [list [expr {$x + [lindex $stub 1]}] $y0]
+                lappend stubs($half,[lindex $stub 0]) [list [expr {$x + $mirror * [lindex $stub 1]}] $y0]
             }
 
             # Name the switch drain nets as in the schematic, for the stress probes
@@ -381,7 +430,7 @@ foreach half {p n} sign {1 -1} {
                 lassign $entry device_x
                 set node [mid_name $half $row $column $index]
                 incr index
-                set label_x [expr {$x + $device_x}]
+                set label_x [expr {$x + $mirror * $device_x}]
                 set label_y [expr {$y0 + $step * $mid}]
                 rect metal1 [expr {$label_x - 0.1}] [expr {$label_y - 0.1}] [expr {$label_x + 0.1}] [expr {$label_y + 0.1}]
                 label $node c metal1
@@ -391,7 +440,7 @@ foreach half {p n} sign {1 -1} {
             foreach entry $slot_devices($name) {
                 lassign $entry device_x fingers
                 for {set k 1} {$k <= $fingers} {incr k 2} {
-                    set sx [stripe_x [expr {$x + $device_x}] $hv_length $fingers $k]
+                    set sx [stripe_x [expr {$x + $mirror * $device_x}] $hv_length $fingers $k]
                     rect via5 [expr {$sx - 0.31}] [expr {$y0 + $step * max($hv_bottom + 0.12, $d_plate + 0.32)}] \
                         [expr {$sx + 0.31}] [expr {$y0 + $step * ($hv_top - 0.12)}]
                 }
