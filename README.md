@@ -117,7 +117,7 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 | Path | Contents |
 |---|---|
 | `cells/` | Leaf cells as xschem schematics: clock_driver, cell_driver, unit_cell, cascode_bias, level_shifter, tertiary_switch |
-| `spice/cell_array.spice` | 2 x 19 cells. An MSB cell is four unit_cell instances of four fingers on each half, LSB cells have 8, 4, 2 and 1 fingers with dummy gate load up to 16 |
+| `spice/cell_array.spice` | 2 x 19 cells. An MSB cell is four unit_cell instances of four fingers on each half, LSB cells have 8, 4, 2 and 1 fingers with dummy gate loads of 11, 16, 18 and 18 fingers, which match an MSB driver's load |
 | `spice/channel.spice` | The macro: clock tapers, 38 cell drivers, the array, the cascode bias and the tertiary switch |
 | `spice/output_network.spice` | Coupled-coil transformer with Q = 12 on every winding at the carrier, Cd, Co and the centre-tap decoupling |
 | `layout/` | Magic Tcl scripts of the cell array and the tertiary switch (`make layout` writes build/layout/), with every size on the first lines |

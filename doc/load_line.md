@@ -1,23 +1,23 @@
 # Load line
 
-Each half of the channel is 255 unit fingers in parallel, and every finger is an sg13_lv_nmos switch (4.2 um, L 0.13 um) under an sg13_hv_nmos cascode (9.8 um, L 0.45 um) whose gate sits at vcas = 0.72 x VDDH. The cascode saturates above a knee near 0.5 V of drain at every corner and for any width, so the cells behave as current sources while the drain stays above the knee and as switches with an on-resistance below it. At the slow corners the drain never reaches the knee: output and drain efficiency follow the knee current and the drain load. At tt and the fast corners the drain swings into the knee: output follows VDDH and the on-resistance, and the staircase compresses at full code.
+Each half of the channel is 255 unit fingers in parallel, and every finger is an sg13_lv_nmos switch (4.2 um, L 0.13 um) under an sg13_hv_nmos cascode (9.8 um, L 0.45 um). The cascode saturates above a knee near 0.5 to 0.85 V of drain at every corner, so the cells behave as current sources while the drain stays above the knee and as switches with an on-resistance below it. At the slow corners the drain stays above the knee, so output and drain efficiency follow the knee current and the drain load. At tt and the fast corners the drain swings into the knee, so output follows VDDH and the on-resistance, and the staircase compresses at full code.
 
-The table below and a set of short full-code transients of the whole channel were used to look for one set of sizes that holds the slow-corner output and efficiency, the typical supply power, the fast-corner compression and the device stress together. No such set was found with the levers of the plan, so the first-cut sizes stay, and the slow-corner rows stay open (signoff/pending). The drawn array then forced vcas down from 0.745 to 0.72 x VDDH (doc/notes/lv-overstress-burst-start.md), which costs the slow corner about 1.2 dB.
+The cascode gate comes from an rppd over a diode-connected replica of the cascode (doc/notes/replica-cascode-bias.md), so vcas tracks the hv threshold. With vcas a fixed 0.72 of VDDH, as in the earlier revisions below, the supply and process corners added in the cascode's small overdrive and no set of sizes held the slow and the fast corner together.
 
 ## Unit finger
 
-The `load_line` bench sweeps the drain of one finger (nf = 1) from 0 to 4.4 V, with vcas from the bias divider and the switch gate held high by a cell driver at its local rail. Run `signoff sim signoff/brovane.toml load_line --corner CORNER`. The figures are from the schematic of this revision.
+The `load_line` bench sweeps the drain of one finger (nf = 1) from 0 to 4.4 V, with vcas from the bias cell and the switch gate held high by a cell driver at its local rail. Run `signoff sim signoff/brovane.toml load_line --corner CORNER` (and `--at temp=-40` on ff_hot). The figures are from the schematic, with the replica bias.
 
 | Corner | vcas (V) | Switch gate (V) | Ron at 0.1 V (ohm) | Current at 1 V (mA) | Knee, 90% of the current at VDDH (V, mA) |
 |---|---|---|---|---|---|
-| ss_hot (ss, 1.8 V, 85 C) | 1.300 | 1.017 | 886 | 0.315 | 0.63, 0.300 |
-| ss_cold (ss, 1.8 V, -40 C) | 1.299 | 1.016 | 650 | 0.366 | 0.55, 0.347 |
-| tt (2.0 V, 27 C) | 1.443 | 1.129 | 532 | 0.622 | 0.68, 0.593 |
-| ff_hot (ff, 2.2 V, 85 C) | 1.586 | 1.241 | 502 | 0.849 | 0.84, 0.825 |
-| ff, 2.2 V, -40 C | 1.585 | 1.240 | 342 | 1.103 | 0.70, 1.052 |
-| sf_cold (sf, 2.2 V, -40 C) | 1.586 | 1.015 | 456 | 0.687 | 0.55, 0.644 |
+| ss_hot (ss, 1.8 V, 85 C) | 1.450 | 1.017 | 746 | 0.431 | 0.63, 0.407 |
+| ss_cold (ss, 1.8 V, -40 C) | 1.408 | 1.016 | 562 | 0.470 | 0.51, 0.441 |
+| tt (2.0 V, 27 C) | 1.506 | 1.129 | 504 | 0.693 | 0.68, 0.660 |
+| ff_hot (ff, 2.2 V, 85 C) | 1.618 | 1.241 | 493 | 0.885 | 0.85, 0.860 |
+| ff, 2.2 V, -40 C | 1.540 | 1.240 | 351 | 1.034 | 0.69, 0.988 |
+| sf_cold (sf, 2.2 V, -40 C) | 1.598 | 1.015 | 452 | 0.696 | 0.55, 0.652 |
 
-One half is 255 fingers, so at ss_hot it carries about 76 mA at the knee with 3.5 ohms of on-resistance, and at ff and -40 C about 268 mA with 1.3 ohms. The spread in knee current from ss_hot to ff_hot is 2.75, and 3.5 to ff at -40 C. The same bench at 0.745 x VDDH gave 0.330 mA at the ss_hot knee, and with a 17.6 um cascode 0.489 mA, each with a spread of 2.6 to 2.7, so width and vcas move the whole table and leave the spread. vcas follows VDDH (1.34 V against 1.64 V), while the cascode runs at a small overdrive, so the supply corner and the process corner add up.
+The knee current spreads 2.11 from ss_hot to ff_hot and 2.43 to ff at -40 C. With vcas at 0.72 x VDDH the same bench gave 0.300, 0.347, 0.593, 0.825, 1.052 and 0.644 mA in the same order (spreads 2.75 and 3.51). The replica gives ss_hot 36% more knee current and ff_hot 4% more. One half is 255 fingers, so at ss_hot it carries about 104 mA at the knee.
 
 ## Whole channel at full code
 
