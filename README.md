@@ -138,7 +138,7 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| channel | A command (`benches/channel.py`): codes 0, 1, 2, 4, 8, 16, 32, ..., 240, 255 at 2.2 GHz with band_sel = 1, each code 3 settling and 2 measured carrier cycles, then 255 with band_sel = 0 after 10 cycles; then the model table from that run, the model in Icarus at every code, and the EVM on the model | pout_dbm, de_pct, code0_dbc, ptotal_mw, pvddh_mw, pvddl_mw, de128_pct, step_ratio_min, pout_CODE_dbm, lsbW_weight_lsb, lsb_weight_err_lsb, model_pout_dbm, model_error_db, evm_db |
+| channel | A command (`benches/channel.py`): codes 0, 1, 2, 4, 8, 16, 32, ..., 240, 255 at 2.2 GHz with band_sel = 1, each code 3 settling and 2 measured carrier cycles, then 255 with band_sel = 0 after 10 cycles, then code 0 for 4 cycles and a step to 255 with 5 cycles after it; then the model table from that run, the model in Icarus at every code, and the EVM on the model | pout_dbm, de_pct, code0_dbc, ptotal_mw, pvddh_mw, pvddl_mw, de128_pct, step_ratio_min, vcas_step_mv, pout_CODE_dbm, lsbW_weight_lsb, lsb_weight_err_lsb, model_pout_dbm, model_error_db, evm_db |
 | encoder | A command with no corners (`rtl/run_encoder_bench.py`): the encoder drives the model at its typical table through every code and both reset states, and the reset test starts from unknown state | failures, unknown_outputs |
 | flow | A command with no corners (`flow/run_flow.py`): the stock flow from RTL to routed GDS, then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate | setup_slack_ns, hold_slack_ns, drc_violations |
 | dnl | Codes 0, 15, 16, 31, ..., 239, 240, 8 settling cycles for 16m-1 and 6 for the carry 16m, 2 measured cycles each | dnl_max_lsb, dnl_worst_code, dnl_CODE_lsb, vcas_pair_mv |

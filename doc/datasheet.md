@@ -149,11 +149,12 @@ Brovane carries the polar DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital Po
 | Channels | two differential sub-DPAs combined by a reconfigurable power-combining transformer (Section II) | one differential channel | the specification asks for 16 dBm, which one channel gives; a second channel through a two-primary transformer is later work |
 | Amplitude resolution | 12 bits, 6 thermometer MSB and 6 binary LSB bits (Section IV) | 8 bits, 15 thermometer MSB and 4 binary LSB cells | 256-QAM at -30 dB EVM needs far less than 12 bits (the model gives -51.0 dB at tt after predistortion in the CI run under Results), and 8 bits keep the array, the drivers and the simulations small |
 | Cell's class of operation | class-E switching unit cells (Section II) | a switched lv switch under an hv cascode whose gate is held at a fixed bias; the cells act as current sources above a knee near 0.5 V of drain and as switches below it (doc/load_line.md) | a class-E drain peaks near 3.6 x VDDH, about 7.8 V at 2.2 V, more than an lv switch under one hv cascode can hold (1.32 V plus 3.63 V); the fixed cascode gate keeps the switch's drain below the lv limit |
-| Cascode bias | thick-oxide cascode in every cell (Section IV) | a resistor divider to vcas = 0.72 x VDDH, decoupled by 100 pF of cap_cmim | vcas must follow VDDH to hold the lv switch under 1.32 V at 2.2 V, and the decoupling holds it through code steps (the dnl bench prints the shift as vcas_pair_mv); the ratio is 0.72 because the drawn array's wiring lifts an idle switch drain at a burst start |
-| Cell drivers | 2.5 V AND gates with buffers after level shifters from 1.1 V (Section II) | static CMOS gates on VDDL, with each output inverter on a local rail 40 to 60 mV below VDDL (rppd from VDDL, cap_cmim and a bleeder) | at the fast corner VDDL equals the 1.32 V lv limit, and the output inverter's overlap capacitance lifts a high output above its rail at every falling edge |
+| Cascode bias | thick-oxide cascode in every cell (Section IV) | an rppd from VDDH over a diode-connected replica of the cascode (7 fingers), decoupled by 100 pF of cap_cmim, with a cap_cmim from each enable to vcas that returns the charge a cell draws as it turns on | a divider made vcas a fixed fraction of VDDH, so the supply and process corners added in the cascode's overdrive and the slow corners missed 16 dBm; the replica makes vcas track the hv threshold (doc/notes/replica-cascode-bias.md) |
+| Unit cell | switch and cascode (Section II) | the same, with a diode-connected lv keeper from the switch drain to VSS | a disabled cell's switch drain otherwise floats up to 1.27 V at ff and 85 C, close to the 1.32 V lv limit (doc/notes/lv-keeper.md) |
+| Cell drivers | 2.5 V AND gates with buffers after level shifters from 1.1 V (Section II) | static CMOS gates on VDDL, with each driver on a local rail below VDDL (rppd from VDDL, cap_cmim and a bleeder) | at the fast corner VDDL equals the 1.32 V lv limit, and every lv device that swings to VDDL and overshoots exceeds it |
 | Network values | Cd 6.2 or 3.4 pF switched, Ct 2.5 or 0.6 pF, kps 0.74, kst 0.51, kpt 0.29, Lt/Ls about 0.25 (Section III) | primary 1.69 nH, secondary 2.27 nH, tertiary 2.27 nH, kps 0.77, kst 0.55, kpt 0.19, Cd 4.56 pF fixed, Co 0.71 pF, Ct 2.39 pF a half switched, Q = 12 on every winding | a 38-ohm differential drain load at 2.2 GHz with a third-harmonic impedance of 0.2 of the fundamental's, from one channel at 2 V |
 | Harmonic termination | a switched L-C trap with a transmission zero near 4 GHz in each sub-DPA (Section IV) | no trap; the drain capacitance and the network hold the third harmonic low at 2.2 GHz | the trap's switch and inductor are left for the two-channel version, in which the specification places it |
-| Tertiary switch | single thick-oxide transistor | an 800 um sg13_hv switch with a cross-coupled static level shifter of hv devices | the switch must reach 9 ohms at ss and 85 C, and the shifter's hv devices take VDDH on every node |
+| Tertiary switch | single thick-oxide transistor | an 800 um sg13_hv switch with a cross-coupled static level shifter of hv devices and a buffer on each output | the switch must reach 9 ohms at ss and 85 C, and the shifter's hv devices take VDDH on every node |
 
 ## What is not modelled
 
