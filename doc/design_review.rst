@@ -305,3 +305,103 @@ shield now runs between every two tracks
 0.393 LSB. The array's drain-to-source wiring also lifts an idle switch
 drain at a burst start, which moved vcas to 0.72 x VDDH
 (``doc/notes/lv-overstress-burst-start.md``).
+
+Review of the built specification
+---------------------------------
+
+The built specification was reviewed from a clean-clone CI run, its
+netlists and notes, with a one-finger trial of a replica bias and an AC
+study of the output network. The findings below are those of the cells.
+The network findings (E3, E-R3, E-R5) are taken up with the band work and
+are not closed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With vcas a fixed fraction of VDDH, the supply and process corners
+       add in the cascode's overdrive: the knee current of one finger
+       spread 2.75 from ss_hot to ff_hot, and ss_hot gave 14.18 dBm and
+       20.2%.
+     - high
+     - The divider's lower leg is a diode-connected replica of the cascode
+       (``doc/notes/replica-cascode-bias.md``). The spread is 2.11, and
+       the slow corners meet 16 dBm and 25%.
+     - ``output_power`` and ``drain_efficiency`` rows at every corner,
+       ``function`` at ff_hot, ``load_line`` bench.
+   * - E2
+     - The overstress_lv row had been narrowed to the unit cells and the
+       tertiary switch. The tapers and NAND2 gates reached 1.452 V at ff,
+       -40 C.
+     - high
+     - The row covers every sg13_lv device again, and the stress bench
+       measures each one between its own terminals. The NAND2 gates and
+       the tapers run on local rails.
+     - ``overstress_lv`` row, ``stress`` bench at ff_hot, -40 and 85 C.
+   * - E4
+     - The level shifter's output buffer had been removed so that a
+       planted fault would be caught.
+     - medium
+     - Buffer restored. The start-up figure holds the latch nodes at their
+       rails, so the swapped-gates fault still fails it
+       (``doc/notes/cells-level-shifter-hidden-fault.md``).
+     - ``startup`` row, ``level_shifter_gates_swapped`` fault.
+   * - E5
+     - The results table judged signoff's figures again.
+     - medium
+     - ``tools/results_table.py`` takes each row's status from signoff's
+       report and its source from signoff's notes.
+     - README and datasheet tables, ``tests/test_results_table.py``.
+   * - E6
+     - Every carry read about -0.25 LSB, and the yield run passed 38 of
+       40 seeds.
+     - medium
+     - The LSB cells' gate-load dummies lacked the Miller charge of a real
+       switch, so the LSB drivers switched faster. The dummies are 1.35
+       times the missing fingers (``doc/notes/dnl-yield-carry-offset.md``).
+     - ``dnl`` row, ``lsb_weights`` row, ``make yield``.
+   * - E7
+     - Records no longer matched the design (drain load, third-harmonic
+       ratio, band slope).
+     - low
+     - Corrected from the ``network_ac`` run at tt.
+     - The notes named in the fix.
+   * - E8
+     - ``make`` was silent for 14 minutes, and the README's opening did
+       not say which rows miss.
+     - low
+     - Each long target says what it runs and how long it takes, and the
+       README opens with the rows met and open.
+     - ``make``, README.
+   * - E9
+     - A trial of the replica bias stopped at ff_hot with "timestep too
+       small" at 4.09 ns on t_p.
+     - medium
+     - Not reproduced: four runs of the channel at ff_hot (array extracted
+       and schematic, two top resistor lengths) ran to the end. No shunt
+       was added.
+     - ``channel`` bench at ff_hot.
+   * - E-R1
+     - The hv and lv cascode budgets leave a narrow window for the
+       cascode's gate less its threshold.
+     - high
+     - A diode-connected keeper from each switch drain to VSS holds a
+       disabled switch drain near 0.9 V (``doc/notes/lv-keeper.md``).
+     - ``overstress_lv`` and ``overstress_hv`` rows.
+   * - E-R2
+     - The NAND2 gates and tapers swing on VDDL, which is 1.32 V at ff.
+     - high
+     - Local rails for each cell driver's NAND2 and each clock taper.
+     - ``overstress_lv`` row.
+   * - E-R4
+     - vcas sagged about 30 mV at the step from code 0 to 255.
+     - medium
+     - A cap_cmim from each enable to vcas cancels most of the charge
+       (``doc/notes/vcas-charge-cancellation.md``).
+     - ``channel`` bench, vcas_step_mv.
