@@ -4,6 +4,8 @@ Brovane is a polar digital power amplifier (DPA) macro for IHP SG13G2. It is one
 
 The design adapts the 40-nm DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital Power Amplifier Using Reconfigurable Power-Combining Transformer" (Sections II to IV) to one channel on SG13G2. Its limits are those of the specification, held in `signoff/brovane.limits.toml`.
 
+Every row of the specification is met in the CI run under Results except two, which stay open in `signoff/pending`: band flatness (1.37 dB at tt against 1 dB) and the hv overstress (3.91 V at ff, -40 C against 3.63 V). Output power and drain efficiency are met at every corner, the slow corners included (16.67 dBm and 29.9% at ss_hot). That CI run took 215 CPU minutes, over the project's 180-minute budget, and four benches took over 20 CPU minutes each (CPU time, below).
+
 ## Block diagram
 
 ```
@@ -19,36 +21,36 @@ The design adapts the 40-nm DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital 
 
 ## Results
 
-The cell array and the tertiary switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), the tertiary switch and its level shifter from Magic's. The drivers, clock tapers and cascode bias are schematics with estimated wire loads, which is why signoff labels the figures "schematic". The figures below come from the clean-clone CI run of commit 0de0925 (`bash .ci/run` with an empty HOME, `signoff run signoff/brovane.toml`, 1873 s of wall time on 8 cores, 156.5 CPU minutes), and `tools/results_table.py` wrote the table from that run's values. The transistor figures are identical, to the digits printed, to those of the two CI runs of the previous revision, with the same fixed mismatch seeds. The model rows come from the real-number model built from the same run's table at each corner; the encoder rows have no corner and stand in the tt column.
+The cell array and the tertiary switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), the tertiary switch and its level shifter from Magic's. The clock tapers, cell drivers and cascode bias are schematics with estimated wire loads, and the Source column says so for each row, as signoff's notes give it. The figures come from the clean-clone CI run of commit 916d17e (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 3175 s of wall time on 8 cores), and `tools/results_table.py` wrote the table from that run's report.json. It takes each status from signoff's report and judges nothing itself. The model rows come from the real-number model built from the same run's table at each corner, and the encoder rows have no corner and stand in the tt column.
 
 | Row | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| output_power | channel.pout_dbm | at least 16 dBm | extracted | 20.07 | 14.18 | 15.11 | 21.59 | 20.35 | open |
-| drain_efficiency | channel.de_pct | at least 25 % | extracted | 37.52 | 20.24 | 24.08 | 38.34 | 39.53 | open |
-| band_flatness | band.ripple_db | at most 1 dB | extracted | 1.709 |  |  |  |  | open |
-| dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted |  |  | 0.3968, 0.3927 |  |  | met |
-| code_zero | channel.code0_dbc | at most -40 dBc | extracted | -109.2 | -101.5 | -103.8 | -110.3 | -109.6 | met |
-| overstress_hv | stress.hv_max_v | at most 3.63 V | extracted |  |  |  | 3.801, 3.464 |  | open |
-| overstress_lv | stress.lv_max_v | at most 1.32 V | extracted |  |  |  | 1.269, 1.251 |  | met |
-| supply_power | channel.ptotal_mw | at most 420 mW | extracted | 360.5 |  |  |  |  | met |
-| model_agreement | channel.model_error_db | at most 0.5 dB | model against extracted | 0.04668 | 0.0009875 | 0.0002594 | 0.0252 | 0.04247 | met |
-| function_typical | channel.step_ratio_min | at least 0.25 | extracted | 0.5512 |  |  |  |  | met |
-| function | channel.step_ratio_min | at least 0.25 | extracted | 0.5512 | 0.9147 | 0.9177 | 0.3157 | 0.7503 | met |
-| startup | startup.settle_ns | at most 100 ns | extracted | 42.28 (worst of 4) | 53.05 (worst of 4) | 42.82 (worst of 4) | 41.42 (worst of 4) | 34.62 (worst of 4) | met |
-| encoder_bench | encoder.failures | at most 0 | RTL and model in Icarus | 0 |  |  |  |  | met |
-| encoder_reset | encoder.unknown_outputs | at most 0 | RTL in Icarus | 0 |  |  |  |  | met |
-| encoder_setup_slack | flow.setup_slack_ns | at least 0 ns | routed encoder | 1.211 |  |  |  |  | met |
-| encoder_hold_slack | flow.hold_slack_ns | at least 0 ns | routed encoder | 0.1454 |  |  |  |  | met |
-| encoder_route | flow.drc_violations | at most 0 | routed encoder | 0 |  |  |  |  | met |
-| evm_256qam | channel.evm_db | at most -30 dB | model | -50.97 | -51.68 | -51.65 | -49.22 | -51.43 | met (stretch) |
-| drain_efficiency_code128 | channel.de128_pct | at least 15 % | extracted | 20.82 |  |  |  |  | met (stretch) |
-| lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table (extracted) | 0.06083 |  |  |  |  | met |
+| output_power | channel.pout_dbm | at least 16 dBm | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 20.44 | 16.67 | 17.66 | 21.64 | 20.8 | met |
+| drain_efficiency | channel.de_pct | at least 25 % | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 39.27 | 29.87 | 36.42 | 38.07 | 44.01 | met |
+| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 1.368 |  |  |  |  | open |
+| dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  | 0.1923, 0.2044 |  |  | met |
+| code_zero | channel.code0_dbc | at most -40 dBc | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | -65.58 | -65.18 | -66.14 | -64.97 | -63.86 | met |
+| overstress_hv | stress.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 3.912, 3.553 |  | open |
+| overstress_lv | stress.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.299, 1.293 |  | met |
+| supply_power | channel.ptotal_mw | at most 420 mW | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 377.1 |  |  |  |  | met |
+| model_agreement | channel.model_error_db | at most 0.5 dB | model against transistors; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.04056 | 0.01673 | 0.0169 | 0.02351 | 0.05585 | met |
+| function_typical | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4368 |  |  |  |  | met |
+| function | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4368 | 0.8322 | 0.8408 | 0.3016 | 0.604 | met |
+| startup | startup.settle_ns | at most 100 ns | extracted tertiary_switch; schematic cascode_bias | 2.647 to 3.245 (4 values) | 3.065 to 3.812 (4 values) | 2.683 to 3.365 (4 values) | 2.606 to 3.13 (4 values) | 2.362 to 2.885 (4 values) | met |
+| encoder_bench | encoder.failures | at most 0 | command encoder, no corners | 0 |  |  |  |  | met |
+| encoder_reset | encoder.unknown_outputs | at most 0 | command encoder, no corners | 0 |  |  |  |  | met |
+| encoder_setup_slack | flow.setup_slack_ns | at least 0 ns | command flow, no corners | 1.211 |  |  |  |  | met |
+| encoder_hold_slack | flow.hold_slack_ns | at least 0 ns | command flow, no corners | 0.1454 |  |  |  |  | met |
+| encoder_route | flow.drc_violations | at most 0 | command flow, no corners | 0 |  |  |  |  | met |
+| evm_256qam | channel.evm_db | at most -30 dB | model; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | -50.38 | -51.6 | -51.65 | -48.92 | -51.23 | met on the schematic (stretch) |
+| drain_efficiency_code128 | channel.de128_pct | at least 15 % | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 24.05 |  |  |  |  | met on the schematic (stretch) |
+| lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.02193 |  |  |  |  | met |
 
-At tt the full-code output is 20.07 dBm with 37.5% drain efficiency, 271.0 mW from VDDH and 89.5 mW from VDDL, and code 128 gives 15.19 dBm. The model reads the full-code output within 0.047 dB of the transistors at every corner, and the 256-QAM EVM after lookup predistortion is -49.2 dB at worst (ff_hot). The band bench gives the better state's output from 18.38 dBm (2.7 GHz) to 20.09 dBm (2.1 GHz), and the two tertiary states differ by 0.25 dB or less at every point, so the tertiary does not yet move the band. The stress figures are the cascode Vds (hv) and the switch Vds or Vgs (lv) at ff_hot, -40 C then 85 C. With band_sel matching the carrier the cascode peaks at 3.66 V (1.7 GHz, closed state, -40 C); the 3.80 V comes from 1.7 GHz in the open state. The upstream logic (clock tapers and NAND2 gates, outside the overstress rows) peaks at 1.452 V against its 1.32 V rail at -40 C. The encoder's routed design has 1.211 ns of setup slack (slow corner) and 0.145 ns of hold slack (fast corner) with the 5% derate. The datasheet (`doc/datasheet.md`) holds the same table with the curves.
+At tt the full-code output is 20.44 dBm with 39.3% drain efficiency, 282.0 mW from VDDH and 95.2 mW from VDDL, and code 128 gives 16.13 dBm. At 2.2 GHz the high-band state (band_sel = 0) gives the better output at ss_hot, ss_cold and sf_cold and the low-band state at tt and ff_hot. The output and efficiency rows take the better state, as the specification asks, while the staircase and the model use the low-band state. The model reads the low-band full-code output within 0.056 dB of the transistors at every corner, and the 256-QAM EVM after lookup predistortion is -48.9 dB at worst (ff_hot). The vcas excursion at a step from code 0 to 255 is -16.9 mV at tt (vcas_step_mv, a small rise, doc/notes/vcas-charge-cancellation.md). The two dnl seeds read 0.192 and 0.204 LSB, and their carries average +0.099 and -0.100 LSB. The band bench gives the better state's output from 19.09 dBm (2.7 GHz) to 20.45 dBm (2.1 GHz). The hv peak is the cascode Vds at ff_hot, -40 C, at 1.7 GHz, and the lv peak is the clock inverter of a cell driver at 1.299 V, with the unit-cell switches at 1.260 V. Code zero reads -63.9 to -66.1 dBc, 30 to 40 dB higher than with the previous drivers, because a disabled cell's clock inverter keeps switching and couples into its clamped switch gate (doc/notes/cells-logic-overstress-local-rails.md).
 
-The two drawn blocks pass their own configurations in the same run: `signoff/cell_array.toml` (drc, lvs, pex, the LSB weights over five mismatch samples at three corners, and the missing-via fault caught by lvs) and `signoff/tertiary_switch.toml` (drc, lvs, pex, and the closed switch's series resistance at four corners, 9 ohms or less). The faults check of brovane.toml passes with its three faults: the level shifter's swapped gates (caught by startup), the LSB2 and LSB4 cells swapped (lsb_weights read 2.05 LSB) and the thermometer decode off by one (the encoder bench counted 481 failures).
+The two drawn blocks pass their own configurations in the same run: `signoff/cell_array.toml` (drc, lvs, pex, the LSB weights over five mismatch samples at three corners, and the missing-via fault caught by lvs) and `signoff/tertiary_switch.toml` (drc, lvs, pex, and the closed switch's series resistance at four corners, 9 ohms or less). The faults check of brovane.toml passes with its three faults: the level shifter's swapped gates (caught by startup from the latch nodes, behind the restored buffer), the LSB2 and LSB4 cells swapped (lsb_weights read 2.02 LSB) and the thermometer decode off by one (the encoder bench counted 481 failures).
 
-The sizes, and the attempts to meet the slow-corner rows, are in `doc/load_line.md`. Every design failure met on the way has a note in `doc/notes/`.
+The cascode bias, the keeper, the drivers and the carry fix each have a note in `doc/notes/` (replica-cascode-bias, lv-keeper, cells-logic-overstress-local-rails, dnl-yield-carry-offset), and the load line of the unit finger is in `doc/load_line.md`.
 
 ### Crossed corners
 
@@ -56,22 +58,20 @@ The short benches and the channel were run once, outside CI, at corners that cro
 
 ### CPU time
 
-CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). The whole run took 155.6 CPU minutes of user time and 0.9 of system time (the `.ci/run` log), under the 180 of the budget, and no run took over 20 CPU minutes; the longest was the band run at 997 s. The runs took 5 to 15% more CPU time than the same runs in the CI runs of the previous revision, with the same decks. A second clean-clone CI run, of commit 892f0bf (which adds only documents, plots, the pending list's closed parts and the results table's tests), gave the same results table and exited 0, but took 173.1 CPU minutes of user time and 1.0 of system time (2067 s of wall time): the same decks ran 10 to 15% slower again, with the band run at 1141 s, the dnl runs at 1091 and 1088 s and the stress runs at 1087 and 1022 s. The CPU time of one deck varies by that much from run to run on this machine, so the margin under the 180-minute budget and the 20 minutes a run is small, and the band, dnl and stress runs are the first to cut if it shrinks.
+CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). The whole run took 214.6 CPU minutes of user time and 1.2 of system time (the `.ci/run` log), over the 180 of the budget, and the band, dnl and stress runs each took over 20 CPU minutes. Three other simulations shared the machine during part of that run, which inflates each run's CPU time by 10 to 20% on this machine. Most of the growth over the previous revision's 156 CPU minutes comes from the new cell drivers and tapers (about 160 more transistors in every channel simulation) and the 130 keepers. The budget is not met in this revision. The stress bench now stops after 17 carrier cycles, which gave the same peaks as 20 cycles within 0.2 mV.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
-| channel (ngspice, model and EVM) | 561 | 366 | 420 | 634 | 517 |
-| dnl, two seeds | | | 970, 956 | | |
-| band | 997 | | | | |
-| stress, -40 and 85 C | | | | 917, 891 | |
-| startup, four supply combinations | 27.0 to 50.0 | 25.1 to 29.6 | 27.5 to 31.3 | 28.8 to 38.1 | 36.0 to 44.5 |
+| channel (ngspice, model and EVM) | 940 | 523 | 553 | 931 | 642 |
+| dnl, two seeds | | | 1231, 1293 | | |
+| band | 1242 | | | | |
+| stress, -40 and 85 C | | | | 1244, 1214 | |
+| startup, four supply combinations | 32.6 to 53.4 over all corners | | | | |
 | encoder (no corner) | 0.2 | | | | |
-| flow (no corner) | 82 | | | | |
-| startup under the planted level-shifter fault | 30.7 to 38.4 | 28.2 to 34.6 | 31.9 to 40.4 | 25.4 to 30.4 | 25.0 to 28.9 |
-| channel under the planted LSB swap | 448 | | | | |
+| flow (no corner) | 79 | | | | |
+| startup under the planted level-shifter fault | 32.1 to 55.5 over all corners | | | | |
+| channel under the planted LSB swap | 899 | | | | |
 | encoder under the planted decode fault | 0.3 | | | | |
-| cell_array_dc, five seeds | 4.2 to 5.0 | | 4.3 to 5.7 | 3.9 to 5.4 | |
-| tertiary_switch_dc | 15.0 | 21.2 | 16.3 | 19.2 | |
 
 ## Ports
 
@@ -143,8 +143,8 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 | flow | A command with no corners (`flow/run_flow.py`): the stock flow from RTL to routed GDS, then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate | setup_slack_ns, hold_slack_ns, drc_violations |
 | dnl | Codes 0, 15, 16, 31, ..., 239, 240, 8 settling cycles for 16m-1 and 6 for the carry 16m, 2 measured cycles each | dnl_max_lsb, dnl_worst_code, dnl_CODE_lsb, vcas_pair_mv |
 | band | Full code at 1.7, 1.9, 2.1, 2.2, 2.3, 2.5 and 2.7 GHz in both states, 10 settling and 2 measured cycles | ripple_db, p_MHZ_sSTATE_dbm, de_MHZ_sSTATE_pct, best_MHZ_dbm |
-| stress | Full code at 1.7, 2.2 and 2.7 GHz in both states, code 128, a step from code 0 to 255 at cycle 6, 20 cycles a run | hv_max_v, lv_max_v, logic_lv_max_v |
-| startup | Level shifter, cascode bias and tertiary switch from power-up in both supply orders and both band_sel values, 600 ns | settle_ns |
+| stress | Full code at 1.7, 2.2 and 2.7 GHz in both states, code 128, a step from code 0 to 255 at cycle 6, 17 cycles a run; every sg13_hv and sg13_lv device of the channel, each between its own terminals | hv_max_v, lv_max_v, switch_lv_max_v, driver_lv_max_v, taper_lv_max_v |
+| startup | Level shifter, cascode bias and tertiary switch from power-up in both supply orders and both band_sel values, 600 ns; the switch gate and both latch nodes must settle at their rails | settle_ns |
 | network_ac | AC design record of the output network at the seven band points, fundamental and third harmonic | rdiff, phase, Z at f and 3f, delivered power for a Thevenin and a current drive, efficiency, ripple_db, z3_ratio_max |
 | load_line | DC sweep of one unit finger's drain | finger_ron_ohm, finger_i1v_ma, knee_v, knee_ma, vcas_v, gate_v |
 

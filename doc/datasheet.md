@@ -162,7 +162,7 @@ Supply, ground and substrate coupling are not modelled: the supplies are ideal s
 
 The transformer is a lumped coupled-coil model with Q = 12 on every winding, and its couplings kpp and ktt between half-windings are estimates with no field solution behind them.
 
-The overstress rows cover the unit cells and the tertiary switch. The upstream logic (clock tapers and NAND2 gates) swings on VDDL and is outside those rows. Its largest node voltage, printed by the stress bench as logic_lv_max_v, is 1.452 V at ff_hot and -40 C against its 1.32 V rail (see Results).
+The overstress rows cover every transistor of the channel, the clock tapers and cell drivers included, each between its own terminals. The encoder's standard cells, which drive the enable pins, are outside them.
 
 ## Open rows
 
