@@ -160,7 +160,7 @@ The encoder bench drives the model through the encoder with the typical table (`
 
 ## Yield
 
-`make yield` runs the dnl bench at ss_cold over 40 fixed mismatch seeds on the extracted array (`signoff sim ... --samples 40`), then `tools/dnl_yield.py` writes `doc/yield.csv` (seed, dnl_max_lsb, worst carry, pass or fail and the 15 carry DNL values) and prints the yield with the failing seeds. It takes about 9 CPU hours and stays outside CI. It was run once, as the target's two commands, on the drawn array of commit 28114a8, whose extraction is the present one line for line. The dnl deck and schedule are unchanged since; the fixture has since dropped its include of the schematic array, which signoff replaces with the extracted one in every run. Its seeds 1 and 2 read 0.397 and 0.393 LSB, as the dnl row does in CI. The table was written by the present `tools/dnl_yield.py` from that run's waveforms. It passed 38 of 40 seeds: seed 10 read 0.591 LSB at the carry to code 240 and seed 31 read 0.574 LSB at the carry to code 32. Every carry reads about 0.25 LSB negative on average, because the binary cells deliver about 1.8% more than their share at ss_cold; `doc/notes/dnl-yield-carry-offset.md` has the analysis.
+`make yield` runs the dnl bench at ss_cold over 40 fixed mismatch seeds on the extracted array (`signoff sim ... --samples 40`), then `tools/dnl_yield.py` writes `doc/yield.csv` (seed, dnl_max_lsb, worst carry, pass or fail and the 15 carry DNL values) and prints the yield with the failing seeds. A seed takes about 16 to 21 CPU minutes, so the run stays outside CI. `doc/yield.csv` holds the run made on the drawn array of commit 28114a8, with the divider bias and the previous LSB dummies. It passed 38 of 40 seeds: seed 10 read 0.591 LSB at the carry to code 240 and seed 31 read 0.574 LSB at the carry to code 32, and every carry read about 0.25 LSB negative on average. The LSB dummies now carry the Miller charge of a real switch, which centres the carries (the two seeds of the dnl row average +0.099 and -0.100 LSB in the CI run under Results, doc/notes/dnl-yield-carry-offset.md). The 40-seed run was not repeated on the present netlists, so `doc/yield.csv` does not describe them.
 
 ## Open items
 

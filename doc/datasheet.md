@@ -65,51 +65,51 @@ The source column says where each figure comes from. "Extracted" means the cell 
 
 | Row | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| output_power | channel.pout_dbm | at least 16 dBm | extracted | 20.07 | 14.18 | 15.11 | 21.59 | 20.35 | open |
-| drain_efficiency | channel.de_pct | at least 25 % | extracted | 37.52 | 20.24 | 24.08 | 38.34 | 39.53 | open |
-| band_flatness | band.ripple_db | at most 1 dB | extracted | 1.709 |  |  |  |  | open |
-| dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted |  |  | 0.3968, 0.3927 |  |  | met |
-| code_zero | channel.code0_dbc | at most -40 dBc | extracted | -109.2 | -101.5 | -103.8 | -110.3 | -109.6 | met |
-| overstress_hv | stress.hv_max_v | at most 3.63 V | extracted |  |  |  | 3.801, 3.464 |  | open |
-| overstress_lv | stress.lv_max_v | at most 1.32 V | extracted |  |  |  | 1.269, 1.251 |  | met |
-| supply_power | channel.ptotal_mw | at most 420 mW | extracted | 360.5 |  |  |  |  | met |
-| model_agreement | channel.model_error_db | at most 0.5 dB | model against extracted | 0.04668 | 0.0009875 | 0.0002594 | 0.0252 | 0.04247 | met |
-| function_typical | channel.step_ratio_min | at least 0.25 | extracted | 0.5512 |  |  |  |  | met |
-| function | channel.step_ratio_min | at least 0.25 | extracted | 0.5512 | 0.9147 | 0.9177 | 0.3157 | 0.7503 | met |
-| startup | startup.settle_ns | at most 100 ns | extracted | 42.28 (worst of 4) | 53.05 (worst of 4) | 42.82 (worst of 4) | 41.42 (worst of 4) | 34.62 (worst of 4) | met |
-| encoder_bench | encoder.failures | at most 0 | RTL and model in Icarus | 0 |  |  |  |  | met |
-| encoder_reset | encoder.unknown_outputs | at most 0 | RTL in Icarus | 0 |  |  |  |  | met |
-| encoder_setup_slack | flow.setup_slack_ns | at least 0 ns | routed encoder | 1.211 |  |  |  |  | met |
-| encoder_hold_slack | flow.hold_slack_ns | at least 0 ns | routed encoder | 0.1454 |  |  |  |  | met |
-| encoder_route | flow.drc_violations | at most 0 | routed encoder | 0 |  |  |  |  | met |
-| evm_256qam | channel.evm_db | at most -30 dB | model | -50.97 | -51.68 | -51.65 | -49.22 | -51.43 | met (stretch) |
-| drain_efficiency_code128 | channel.de128_pct | at least 15 % | extracted | 20.82 |  |  |  |  | met (stretch) |
-| lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table (extracted) | 0.06083 |  |  |  |  | met |
+| output_power | channel.pout_dbm | at least 16 dBm | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 20.44 | 16.67 | 17.66 | 21.64 | 20.8 | met |
+| drain_efficiency | channel.de_pct | at least 25 % | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 39.27 | 29.87 | 36.42 | 38.07 | 44.01 | met |
+| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 1.368 |  |  |  |  | open |
+| dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  | 0.1923, 0.2044 |  |  | met |
+| code_zero | channel.code0_dbc | at most -40 dBc | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | -65.58 | -65.18 | -66.14 | -64.97 | -63.86 | met |
+| overstress_hv | stress.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 3.912, 3.553 |  | open |
+| overstress_lv | stress.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.299, 1.293 |  | met |
+| supply_power | channel.ptotal_mw | at most 420 mW | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 377.1 |  |  |  |  | met |
+| model_agreement | channel.model_error_db | at most 0.5 dB | model against transistors; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.04056 | 0.01673 | 0.0169 | 0.02351 | 0.05585 | met |
+| function_typical | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4368 |  |  |  |  | met |
+| function | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4368 | 0.8322 | 0.8408 | 0.3016 | 0.604 | met |
+| startup | startup.settle_ns | at most 100 ns | extracted tertiary_switch; schematic cascode_bias | 2.647 to 3.245 (4 values) | 3.065 to 3.812 (4 values) | 2.683 to 3.365 (4 values) | 2.606 to 3.13 (4 values) | 2.362 to 2.885 (4 values) | met |
+| encoder_bench | encoder.failures | at most 0 | command encoder, no corners | 0 |  |  |  |  | met |
+| encoder_reset | encoder.unknown_outputs | at most 0 | command encoder, no corners | 0 |  |  |  |  | met |
+| encoder_setup_slack | flow.setup_slack_ns | at least 0 ns | command flow, no corners | 1.211 |  |  |  |  | met |
+| encoder_hold_slack | flow.hold_slack_ns | at least 0 ns | command flow, no corners | 0.1454 |  |  |  |  | met |
+| encoder_route | flow.drc_violations | at most 0 | command flow, no corners | 0 |  |  |  |  | met |
+| evm_256qam | channel.evm_db | at most -30 dB | model; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | -50.38 | -51.6 | -51.65 | -48.92 | -51.23 | met on the schematic (stretch) |
+| drain_efficiency_code128 | channel.de128_pct | at least 15 % | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 24.05 |  |  |  |  | met on the schematic (stretch) |
+| lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.02193 |  |  |  |  | met |
 
-The table was written by `tools/results_table.py` from the values of the clean-clone CI run of commit 0de0925 (`bash .ci/run` with an empty HOME, `signoff run signoff/brovane.toml`, 1873 s of wall time on 8 cores and 156.5 CPU minutes). The encoder rows have no corner and stand in the tt column. The dnl cell holds the two fixed mismatch seeds of the row, the overstress cells the runs at -40 C and then 85 C, and a startup cell the worst of its four supply combinations (VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V). Rows judged "extracted" simulate the drawn array and tertiary switch from their extractions with the remaining blocks as schematics; signoff labels them "schematic" because the drivers, tapers and bias are not drawn.
+The table was written by `tools/results_table.py` from the report of the clean-clone CI run of commit 916d17e (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 3175 s of wall time on 8 cores and 214.6 CPU minutes). Each status and source is signoff's own. The encoder rows have no corner and stand in the tt column. The dnl cell holds the two fixed mismatch seeds of the row, the overstress cells the runs at -40 C and then 85 C, and a startup cell the range over its four supply combinations (VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V). The output and efficiency rows take the better band state at 2.2 GHz, which is band_sel 0 at ss_hot, ss_cold and sf_cold and band_sel 1 at tt and ff_hot.
 
 Other figures of the same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | sf_cold | Source |
 |---|---|---|---|---|---|---|
-| VDDH power at full code (mW) | 271.0 | 129.3 | 134.7 | 376.0 | 274.0 | extracted |
-| VDDL power at full code (mW) | 89.5 | 67.9 | 68.7 | 115.6 | 72.5 | extracted |
-| Output at code 128 (dBm) | 15.19 | 8.37 | 9.32 | 18.30 | 14.77 | extracted |
-| Model output at full code (dBm) | 20.12 | 14.18 | 15.11 | 21.61 | 20.39 | model |
-| LSB weights 1, 2, 4, 8 (LSB of the first MSB cell) | 1.009, 2.021, 4.049, 8.061 | 1.012, 2.027, 4.072, 8.086 | 1.019, 2.040, 4.097, 8.116 | 1.006, 2.018, 4.038, 8.049 | 1.018, 2.043, 4.107, 8.126 | model table (extracted) |
+| VDDH power at full code (mW) | 282.0 | 155.4 | 160.1 | 383.1 | 273.4 | extracted array and switch |
+| VDDL power at full code (mW) | 95.2 | 63.5 | 59.5 | 142.1 | 65.3 | extracted array and switch |
+| Output at code 128 (dBm) | 16.13 | 10.92 | 11.60 | 18.56 | 15.50 | extracted array and switch |
+| Model output at full code, band_sel 1 (dBm) | 20.48 | 16.56 | 17.27 | 21.66 | 20.78 | model |
+| LSB weights 1, 2, 4, 8 (LSB of the first MSB cell) | 1.005, 2.010, 4.022, 8.018 | 1.019, 2.011, 4.026, 8.007 | 1.024, 2.012, 4.023, 7.997 | 1.002, 2.013, 4.026, 8.028 | 1.010, 2.009, 4.022, 8.003 | model table |
 
-The overstress rows cover the unit cells and the tertiary switch. The upstream logic (clock tapers and NAND2 gates), which swings rail to rail on VDDL, peaks at 1.452 V at ff_hot and -40 C and 1.447 V at 85 C against its 1.32 V rail (logic_lv_max_v of the stress bench, extracted run). The largest vcas shift between paired dnl readings is 0.113 mV.
+The lv peak splits as 1.299 and 1.293 V in the cell drivers, 1.293 V in the clock tapers and 1.260 and 1.255 V in the unit-cell switches (-40 C and 85 C). The largest vcas shift between paired dnl readings is 0.071 mV.
 
-The band bench (tt, extracted) gives these full-code figures:
+The band bench (tt, extracted array and switch) gives these full-code figures:
 
 | Carrier (GHz) | 1.7 | 1.9 | 2.1 | 2.2 | 2.3 | 2.5 | 2.7 |
 |---|---|---|---|---|---|---|---|
-| band_sel 1, output (dBm) | 18.91 | 19.81 | 20.09 | 20.03 | 19.83 | 19.13 | 18.22 |
-| band_sel 0, output (dBm) | 18.73 | 19.70 | 20.06 | 20.07 | 19.97 | 19.37 | 18.38 |
-| band_sel 1, drain efficiency (%) | 27.1 | 35.5 | 38.2 | 37.3 | 35.3 | 29.7 | 24.4 |
-| band_sel 0, drain efficiency (%) | 26.4 | 35.9 | 39.9 | 39.7 | 38.1 | 32.0 | 25.1 |
+| band_sel 1, output (dBm) | 19.44 | 20.19 | 20.45 | 20.43 | 20.30 | 19.74 | 18.90 |
+| band_sel 0, output (dBm) | 19.27 | 20.05 | 20.34 | 20.35 | 20.28 | 19.86 | 19.09 |
+| band_sel 1, drain efficiency (%) | 29.5 | 37.4 | 39.8 | 39.0 | 37.1 | 31.9 | 26.4 |
+| band_sel 0, drain efficiency (%) | 28.8 | 37.7 | 41.0 | 40.6 | 39.0 | 33.6 | 27.2 |
 
-The two states differ by 0.25 dB or less in output, so the tertiary does not yet move the band as intended; band_sel 0 gives 1.7 to 2.8 points more drain efficiency from 2.1 to 2.5 GHz.
+The two states differ by 0.2 dB or less in output, so the tertiary does not yet move the band as intended. band_sel 0 gives 1 to 2 points more drain efficiency from 2.1 to 2.7 GHz.
 
 ## Curves
 
@@ -131,7 +131,7 @@ The 15 carry DNL values of each of the 40 mismatch seeds at ss_cold on the extra
 
 ![Carry DNL over 40 seeds](dnl.png)
 
-The yield run (the two commands of `make yield` on the drawn array of commit 28114a8, whose extraction equals the present one; extracted array, ss_cold, seeds 1 to 40) passed 38 of 40 seeds against the 0.5 LSB of the dnl row. Seed 10 read 0.591 LSB at the carry to code 240 and seed 31 read 0.574 LSB at the carry to code 32. The carries centre on -0.25 LSB with a spread of 0.10 LSB, because the binary cells together deliver about 15.3 LSB against the first MSB cell's 16 at ss_cold, so a carry step is short by about a quarter of an LSB before mismatch.
+The yield run (the two commands of `make yield` on the drawn array of commit 28114a8, whose extraction equals the present one; extracted array, ss_cold, seeds 1 to 40) passed 38 of 40 seeds against the 0.5 LSB of the dnl row. Seed 10 read 0.591 LSB at the carry to code 240 and seed 31 read 0.574 LSB at the carry to code 32. The carries centre on -0.25 LSB with a spread of 0.10 LSB, because the binary cells together deliver about 15.3 LSB against the first MSB cell's 16 at ss_cold, so a carry step is short by about a quarter of an LSB before mismatch. That run predates the replica bias, the keeper and the resized LSB dummies, which centred the carries (doc/notes/dnl-yield-carry-offset.md), and it was not repeated on the present netlists.
 
 The drawn cell array (common-centroid MSB segments, mirrored halves) and the tertiary switch with its level shifter:
 
@@ -166,13 +166,13 @@ The overstress rows cover every transistor of the channel, the clock tapers and 
 
 ## Open rows
 
-Four rows of the specification are not met. Each stays open in signoff/pending with its best figure, after analysis and at least three recorded attempts:
+Two rows of the specification are not met. Each stays open in signoff/pending with its best figure:
 
 | Row | Best figure | Where it misses | Record |
 |---|---|---|---|
-| output_power | 14.18 dBm at ss_hot, 15.11 dBm at ss_cold | ss_hot and ss_cold | doc/notes/slow-corner-knee-current.md, doc/load_line.md |
-| drain_efficiency | 20.2% at ss_hot, 24.1% at ss_cold | ss_hot and ss_cold | the same |
-| band_flatness | 1.71 dB | tt | doc/notes/network-band-targets-conflict.md |
-| overstress_hv | 3.80 V (3.46 V at 85 C) | ff_hot at -40 C | doc/notes/overstress-hv-drain-peak.md |
+| band_flatness | 1.37 dB | tt | doc/notes/network-band-targets-conflict.md |
+| overstress_hv | 3.91 V (3.55 V at 85 C) | ff_hot at -40 C, 1.7 GHz, band_sel 0 | doc/notes/overstress-hv-drain-peak.md |
 
-At the slow corners the cascode-limited cells carry too little current at VDDH = 1.8 V to reach 16 dBm, and the sizes that reached it (a 17.6 um cascode, 17.96 dBm and 29.8% at ss_hot with the array extracted, attempt 3 of doc/notes/slow-corner-knee-current.md) gave up the function, overstress_lv and dnl rows, which the present sizes meet. The band is 1.7 dB from flat at tt because the third-harmonic network favours 2.2 GHz, and the tertiary states move the output by 0.25 dB or less. The cascode's drain peak at ff, 2.2 V and -40 C exceeds 3.63 V when the carrier is at 1.7 GHz, worst with the switch open (a wrong band_sel), and reaches 3.66 V with the matching state (the stress bench's per-run peaks, extracted array, read from the log of the CI run of the previous revision, whose stress figures equal these).
+The band is 1.4 dB from flat at tt because the drain tank that holds the third harmonic also fixes the drain resonance, and closing the tertiary moves it too little. The cascode sees the drain peak at the low band edge less its source, and that peak is too high at -40 C. Both wait for a switched third-harmonic trap at the drains, as in the 40-nm original.
+
+The CI run that made these figures took 214.6 CPU minutes, over the 180 CPU minutes that the project allows, and the band, dnl and stress runs each took over 20 CPU minutes. That budget is not met in this revision.
