@@ -19,7 +19,9 @@ The `load_line` bench sweeps the drain of one finger (nf = 1) from 0 to 4.4 V, w
 
 The knee current spreads 2.11 from ss_hot to ff_hot and 2.43 to ff at -40 C. With vcas at 0.72 x VDDH the same bench gave 0.300, 0.347, 0.593, 0.825, 1.052 and 0.644 mA in the same order (spreads 2.75 and 3.51). The replica gives ss_hot 36% more knee current and ff_hot 4% more. One half is 255 fingers, so at ss_hot it carries about 104 mA at the knee.
 
-## Whole channel at full code
+## Whole channel at full code, divider bias
+
+These runs were made with vcas at a fixed fraction of VDDH, before the replica bias. The present figures at every corner are in the README's results table.
 
 Each row is a transient of the whole channel on the schematic at 2.2 GHz in the closed tertiary state, at codes 0, 240 and 255 (about 30 carrier cycles in all), with the network of its row. These sizing runs were made outside the bench set, with the same cells, fixture and measurement as the `channel` bench. The last step is the 240-to-255 step projected on the staircase over the mean step (255 over 16 codes), as in the function row. The drain peak is the largest drain voltage of the run.
 
@@ -50,7 +52,7 @@ The lv stress comes from the start of a burst (doc/notes/lv-overstress-burst-sta
 
 The first-cut sizes, simulated with the drawn array extracted, also missed two of those rows: the lv stress reached 1.353 V at ff and -40 C (the drain-to-source wiring of the drawn segments adds to the cascode's own capacitance), and the carry DNL read 0.77 and 1.05 LSB (coupled gate tracks, doc/notes/gate-track-coupling-dnl.md). The design therefore has vcas at 0.72 x VDDH and a vss shield between every two gate tracks. That gave 13.76 dBm and 18.2% at ss_hot, against 14.96 dBm and 20.4% with vcas at 0.745. The second network retune (third harmonic at 0.2 of the fundamental, 4.56 pF of Cd for the first-cut cells, about 39.6 ohms at 2.2 GHz in the network AC bench with the present drain capacitance) then raised ss_hot to 14.18 dBm and 20.2% and lowered the cascode stress at ff and -40 C from 4.60 to 3.80 V, at the cost of band flatness (1.71 dB against 1.44 dB at tt). The extracted figures at every corner are in the README's results table.
 
-## The window
+## The window with the divider bias
 
 The design targets behind the sizing hold margin over the specification's rows: 16.5 dBm and 27% at ss_hot and ss_cold, a last step of 0.3 at ff_hot, a drain peak of 4.6 V at ff and -40 C, and 420 mW at tt. With the plan's levers no window holds them together with the rows that the first cut already meets.
 

@@ -12,4 +12,4 @@ Runs of the channel bench at tt printed the same offset with the schematic array
 
 ## Fix
 
-Interpolating between the two runs, each cell's excess falls to zero at 1.35 times its missing fingers for the 8- and 4-LSB cells and at about 1.29 and 1.21 times for the 2- and 1-LSB cells. The dummies are now 11, 16, 18 and 18 fingers (8, 4, 2 and 1-LSB cells), in the schematic and the drawn array. The dnl row and the channel's LSB weights in the README's results table are from the final netlists. The 40-seed yield run above was made before this fix.
+Interpolating between the two runs, each cell's excess falls to zero at 1.35 times its missing fingers for the 8- and 4-LSB cells and at about 1.29 and 1.21 times for the 2- and 1-LSB cells. The dummies are now 11, 16, 18 and 18 fingers (8, 4, 2 and 1-LSB cells), in the schematic and the drawn array. In the CI run of commit 916d17e the two seeds of the dnl row read 0.192 and 0.204 LSB, and their 15 carries average +0.099 and -0.100 LSB, so the mean over both seeds is under 0.001 LSB. The LSB weights at tt are 1.005, 2.010, 4.022 and 8.018 LSB. The 40-seed yield run above was made before this fix and was not repeated.

@@ -20,3 +20,5 @@ The trial was made before the layout, with the keepers added to a copy of the ex
 | ss_cold output and drain efficiency | 17.30 dBm, 34.7% | 17.27 dBm, 34.3% |
 
 With the keeper every switch Vds stays under the switch's gate level, and the largest lv figure in the unit cells is a gate-source voltage from its driver. The keeper costs 0.03 dB and 0.4 points at ss_cold and raises the cascode Vds by under 20 mV. The cascode figure at -40 C is over the hv row with or without the keeper. It comes from the drain peak at 1.7 GHz in the high-band state and is left to the band work. The drawn keepers add about 0.9 fF of wiring to each switch drain.
+
+In the CI run of commit 916d17e, with the keepers drawn and the array extracted, the unit-cell switches peak at 1.260 V at -40 C and 1.255 V at 85 C, again their gate-source voltage, and the cascode at 3.91 V and 3.55 V. The cascode's rise over the trial comes mostly from the new cell drivers (doc/notes/cells-logic-overstress-local-rails.md).

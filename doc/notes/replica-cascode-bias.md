@@ -33,7 +33,7 @@ The channel bench, with the array and the tertiary switch extracted, on the firs
 | tt | 20.44 dBm | 39.5% | 370 mW | 0.447 |
 | ff_hot | 21.67 dBm | 38.9% | 494 mW | 0.300 |
 
-The slow-corner output and efficiency rows are met with this bias, and the typical power stays under 400 mW. The last step at ff_hot is 0.300, where the divider gave 0.316. The README's results table holds the figures of the final netlists.
+The slow-corner output and efficiency rows are met with this bias, and the typical power stays under 400 mW. The last step at ff_hot is 0.300, where the divider gave 0.316. With the keeper, the restored level-shifter buffer and the new drivers, the CI run of commit 916d17e gives 16.67 dBm and 29.9% at ss_hot, 17.66 dBm and 36.4% at ss_cold, 377 mW at tt and a last step of 0.302 at ff_hot (README results table).
 
 The stress bench at ff_hot, same netlist, gave an lv peak in the unit cells of 1.263 V at -40 C and 1.268 V at 85 C (1.269 V and 1.251 V on the divider). At 85 C the peak is the switch drain of the disabled 8-LSB cell at code 128 (1.268 V), and an enabled cell's switch drain in its off half-cycle reaches 1.258 V at full code. At -40 C the peak is a switch's gate-source voltage from its driver. The disabled drain is within the 1.32 V row, but over the 1.25 V that the design holds for it.
 
