@@ -89,6 +89,12 @@ def test_two_values_stay_in_their_order():
 
 # Input that must fail
 
+def assert_fails(run, case, reason, capsys):
+    code = results_table.main([str(run), "--limits", LIMITS])
+    captured = capsys.readouterr()
+    print(f"{case}: {captured.err.strip()}")
+    assert code == 1 and captured.out == "" and reason in captured.err
+
 @pytest.mark.parametrize("report, reason", [
     ("report_no_spec.json", "no spec check"),
     ("report_garbled.json", "not JSON"),
@@ -98,11 +104,7 @@ def test_two_values_stay_in_their_order():
     ("report_no_schematic_note.json", "no note names a cell"),
 ])
 def test_bad_report_fails_with_no_table(tmp_path, capsys, report, reason):
-    run = copy_run(tmp_path, report=report)
-    code = results_table.main([str(run), "--limits", LIMITS])
-    captured = capsys.readouterr()
-    print(f"{report}: {captured.err.strip()}")
-    assert code == 1 and captured.out == "" and reason in captured.err
+    assert_fails(copy_run(tmp_path, report=report), report, reason, capsys)
 
 
 @pytest.mark.parametrize("values, reason", [
@@ -110,11 +112,7 @@ def test_bad_report_fails_with_no_table(tmp_path, capsys, report, reason):
     ("values_garbled.csv", "has value 'low'"),
 ])
 def test_bad_values_fail_with_no_table(tmp_path, capsys, values, reason):
-    run = copy_run(tmp_path, values=values)
-    code = results_table.main([str(run), "--limits", LIMITS])
-    captured = capsys.readouterr()
-    print(f"{values}: {captured.err.strip()}")
-    assert code == 1 and captured.out == "" and reason in captured.err
+    assert_fails(copy_run(tmp_path, values=values), values, reason, capsys)
 
 
 @pytest.mark.parametrize("missing", ["report.json", "spec/values.csv"])
