@@ -77,9 +77,9 @@ CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`).
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| clk_p, clk_n | in | VDDL | Phase-modulated carrier, differential, from 50 ohms |
-| en_t0 to en_t14 | in | VDDL | Thermometer enables of the MSB cells |
-| en_b0 to en_b3 | in | VDDL | Binary enables of the LSB cells (1, 2, 4 and 8 LSB) |
+| clk_p, clk_n | in | VDDL | Phase-modulated carrier, differential, from 50 ohms. Each pin is terminated in 2.6 kohm inside the macro |
+| en_t0 to en_t14 | in | VDDL | Thermometer enables of the MSB cells. Each enable pin drives a divider of about 20 kohm and a cap_cmim to vcas (100 fF) |
+| en_b0 to en_b3 | in | VDDL | Binary enables of the LSB cells (1, 2, 4 and 8 LSB), with the same divider and the binary fraction of the vcas capacitor |
 | band_sel | in | VDDL | 1 closes the tertiary switch (Ct in, low band) |
 | d_p, d_n | inout | VDDH | Drains, to the primary ends |
 | t_p, t_n | inout | | Tertiary winding ends |
