@@ -83,7 +83,7 @@ CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`).
 | band_sel | in | VDDL | 1 closes the tertiary switch (Ct in, low band) |
 | d_p, d_n | inout | VDDH | Drains, to the primary ends |
 | t_p, t_n | inout | | Tertiary winding ends |
-| vddh | supply | 1.8 to 2.2 V | Primary centre tap, cascode divider and level shifter |
+| vddh | supply | 1.8 to 2.2 V | Primary centre tap, cascode bias and level shifter |
 | vddl | supply | 1.08 to 1.32 V | Clock and cell drivers, level-shifter input |
 | vss | ground | | Sources and substrate |
 
