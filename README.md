@@ -58,7 +58,7 @@ The short benches and the channel were run once, outside CI, at corners that cro
 
 ### CPU time
 
-CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). The whole run took 214.6 CPU minutes of user time and 1.2 of system time (the `.ci/run` log), over the 180 of the budget, and the band, dnl and stress runs each took over 20 CPU minutes. Three other simulations shared the machine during part of that run, which inflates each run's CPU time by 10 to 20% on this machine. Most of the growth over the previous revision's 156 CPU minutes comes from the new cell drivers and tapers (about 160 more transistors in every channel simulation) and the 130 keepers. The budget is not met in this revision. The stress bench now stops after 17 carrier cycles, which gave the same peaks as 20 cycles within 0.2 mV.
+CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). The whole run took 214.6 CPU minutes of user time and 1.2 of system time (the `.ci/run` log), over the 180 of the budget, and the band, dnl and stress runs each took over 20 CPU minutes. Three other simulations shared the machine during part of that run. A second clean-clone run of a later commit, alone on the machine, was stopped before it finished, but its channel runs already took 622 to 1037 CPU-s, more than the ones below, so the CPU time of one deck varies by 10 to 20% from run to run and the budget is missed either way. Most of the growth over the previous revision's 156 CPU minutes comes from the new cell drivers and tapers (about 160 more transistors in every channel simulation) and the 130 keepers. The budget is not met in this revision. The stress bench now stops after 17 carrier cycles, which gave the same peaks as 20 cycles within 0.2 mV.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
