@@ -4,7 +4,7 @@ Brovane is a polar digital power amplifier (DPA) macro for IHP SG13G2. It is one
 
 The design adapts the 40-nm DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital Power Amplifier Using Reconfigurable Power-Combining Transformer" (Sections II to IV) to one channel on SG13G2. Its limits are those of the specification, held in `signoff/brovane.limits.toml`.
 
-Every row of the specification is met in the CI run under Results except two, which stay open in `signoff/pending`: band flatness (1.37 dB at tt against 1 dB) and the hv overstress (3.91 V at ff, -40 C against 3.63 V). Output power and drain efficiency are met at every corner, the slow corners included (16.67 dBm and 29.9% at ss_hot). That CI run took 215 CPU minutes, over the project's 180-minute budget, and four benches took over 20 CPU minutes each (CPU time, below).
+Every row of the specification is met in the CI run under Results except two, which stay open in `signoff/pending`: band flatness (1.37 dB at tt against 1 dB) and the hv overstress (3.91 V at ff, -40 C against 3.63 V). Output power and drain efficiency are met at every corner, the slow corners included (16.67 dBm and 29.9% at ss_hot, extracted array and switch, schematic drivers and bias). That CI run took 215 CPU minutes, over the project's 180-minute budget, and four benches took over 20 CPU minutes each (CPU time, below).
 
 ## Block diagram
 
