@@ -9,6 +9,10 @@
 
 .param tedge=25p
 .options method=gear reltol=1e-4 maxord=2
+* Solve with KLU
+* This ngspice build falls back to SPARSE, which took a third more CPU time on
+* the channel for waveforms equal within 1e-10.
+.options klu
 
 * Supplies
 Vvddh vddh 0 {vdd}

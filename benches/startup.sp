@@ -56,6 +56,7 @@ Rb4 0 cb4 {r_tert}
 K4 La4 Lb4 {k_tert}
 
 .options method=gear reltol=1e-4
+.options klu
 
 .control
 set num_threads=1

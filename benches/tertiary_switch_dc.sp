@@ -28,6 +28,7 @@ Bin in_phase 0 v=v(tp, tn) * cos({w_rf} * (time - {t_drive}))
 Bquad quadrature 0 v=v(tp, tn) * sin({w_rf} * (time - {t_drive}))
 
 .option method=gear reltol=1e-4
+.options klu
 .tran 1p {t_to} 0 5p
 
 .control
