@@ -1,7 +1,8 @@
-Brovane band, full code at seven carriers in both tertiary states
-* One transient a point and state, in the order of benches/stimulus/band.json:
-* each carrier from 1.7 to 2.7 GHz, band_sel 1 then 0. The winding Q follows
-* the carrier, as the network model sets it from fc.
+Brovane band, full code at the six band points
+* One transient a point, in the order of benches/stimulus/band.json: every
+* point in the state that the band table gives it, and the two points beside
+* the crossover in the other state too. The winding Q follows the carrier, as
+* the network model sets it from fc.
 
 .param fc=2.2e9 bsel=1 code_a=255 code_b=255 tstep=1n
 .param tstop={14/fc}
@@ -14,18 +15,19 @@ Brovane band, full code at seven carriers in both tertiary states
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let point = 0
-foreach carrier 1.7e9 1.9e9 2.1e9 2.2e9 2.3e9 2.5e9 2.7e9
-  foreach state 1 0
-    let point = point + 1
-    alterparam fc = $carrier
-    alterparam bsel = $state
-    reset
-    save v(out) v(vddh) i(vvddh) v(vddl) i(vvddl) v(xdut.vcas)
-    run
-    wrdata band_{$&point}.dat v(out) v(vddh) i(vvddh) v(vddl) i(vvddl) v(xdut.vcas)
-    destroy all
-  end
+
+* runs, as benches/stimulus.py prints them
+set carriers = ( 1.7e9 1.9e9 2.1e9 2.3e9 2.3e9 2.5e9 2.5e9 2.7e9 )
+set states = ( 1 1 1 1 0 0 1 0 )
+
+foreach point 1 2 3 4 5 6 7 8
+  alterparam fc = $carriers[$point]
+  alterparam bsel = $states[$point]
+  reset
+  save v(out) v(vddh) i(vvddh) v(vddl) i(vvddl) v(xdut.vcas)
+  run
+  wrdata band_{$point}.dat v(out) v(vddh) i(vvddh) v(vddl) i(vvddl) v(xdut.vcas)
+  destroy all
 end
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc

@@ -37,6 +37,7 @@ class Window:
     carrier_hz: float
     start_s: float
     cycles: int
+    serving: bool = True
 
     @property
     def stop_s(self):
@@ -293,6 +294,9 @@ def load_schedule(path, bench):
         file = entry.get("file")
         if not isinstance(file, str) or not file:
             raise MeasureError(f"{where}: missing file")
+        serving = entry.get("serving")
+        if not isinstance(serving, bool):
+            raise MeasureError(f"{where}: serving must be true or false, got {serving!r}")
         windows.append(Window(
             name=name,
             file=file,
@@ -301,6 +305,7 @@ def load_schedule(path, bench):
             carrier_hz=_number(entry, "carrier_hz", where, positive=True),
             start_s=_number(entry, "start_s", where),
             cycles=whole_cycles(entry.get("cycles"), where),
+            serving=serving,
         ))
     names = [window.name for window in windows]
     for name in names:
@@ -423,17 +428,6 @@ def same_carrier(measurements, bench):
         raise MeasureError(f"{bench}: staircase windows use more than one carrier ({carriers})")
 
 
-def better(candidates, load_ohm):
-    """Higher output power wins; a tie goes to the first candidate."""
-    best = candidates[0]
-    for candidate in candidates[1:]:
-        if power_w(candidate.phasor, load_ohm) > power_w(best.phasor, load_ohm):
-            best = candidate
-    return best
-
-
-# Staircase and DNL
-
 def step_ratios(phasors):
     """Each step projected on the overall direction, over the mean step."""
     phasors = np.asarray(phasors, dtype=complex)
@@ -471,10 +465,24 @@ def worst_carry(dnl_by_code):
 
 # Bench figures
 
+def serving_window(measurements, bench, where):
+    """The one window of a point in the state that the band table gives it."""
+    found = [m for m in measurements if m.window.serving]
+    if not found:
+        raise MeasureError(f"{bench}: no window in the band table's state {where}")
+    if len(found) > 1:
+        names = ", ".join(m.window.name for m in found)
+        raise MeasureError(f"{bench}: more than one window in the band table's state {where} ({names})")
+    return found[0]
+
+
 def channel_figures(measurements, load_ohm):
     state = staircase_state(measurements, "channel")
-    full = [pick(measurements, 255, level, "channel") for level in (0, 1)]
-    best = better(full, load_ohm)
+    full = [m for m in measurements if m.window.code == 255]
+    best = serving_window(full, "channel", "at code 255")
+    if best.window.state != state:
+        raise MeasureError(f"channel: the staircase runs in state {state}, "
+                           f"but the band table gives state {best.window.state}")
     best_power = power_w(best.phasor, load_ohm)
     if best.vddh_w <= 0.0:
         raise MeasureError(f"channel: VDDH power of window {best.window.name} is not positive")
@@ -496,6 +504,13 @@ def channel_figures(measurements, load_ohm):
         "de128_pct": 100.0 * power_w(middle.phasor, load_ohm) / middle.vddh_w,
         "step_ratio_min": float(step_ratios([m.phasor for m in stairs]).min()),
     }
+
+    # Add the other state, for information
+    for other in (m for m in full if not m.window.serving):
+        if other.vddh_w <= 0.0:
+            raise MeasureError(f"channel: VDDH power of window {other.window.name} is not positive")
+        figures["pout_other_dbm"] = dbm(power_w(other.phasor, load_ohm))
+        figures["de_other_pct"] = 100.0 * power_w(other.phasor, load_ohm) / other.vddh_w
 
     # Add output curve
     curve = sorted((m for m in measurements if m.window.state == state), key=lambda m: m.window.code)
@@ -536,28 +551,27 @@ def band_figures(measurements, load_ohm):
                 f"band: more than one window at {key[0]} MHz in state {key[1]} "
                 f"({by_point[key].window.name}, {measurement.window.name})")
         by_point[key] = measurement
-    for mhz in BAND_RIPPLE_MHZ:
-        for state in (0, 1):
-            if (mhz, state) not in by_point:
-                raise MeasureError(f"band: no code-255 window at {mhz} MHz in state {state}")
 
+    # Print every point and state
     figures = {}
-    best = {}
+    for (mhz, state), point in sorted(by_point.items()):
+        if point.vddh_w <= 0.0:
+            raise MeasureError(f"band: VDDH power of window {point.window.name} is not positive")
+        level = dbm(power_w(point.phasor, load_ohm))
+        figures[f"p_{mhz}_s{state}_dbm"] = level
+        figures[f"de_{mhz}_s{state}_pct"] = 100.0 * power_w(point.phasor, load_ohm) / point.vddh_w
+
+    # Judge the band in the band table's state
+    table = {}
     for mhz in sorted({key[0] for key in by_point}):
-        powers = []
-        for state in (0, 1):
-            if (mhz, state) in by_point:
-                point = by_point[(mhz, state)]
-                level = dbm(power_w(point.phasor, load_ohm))
-                figures[f"p_{mhz}_s{state}_dbm"] = level
-                if point.vddh_w <= 0.0:
-                    raise MeasureError(f"band: VDDH power of window {point.window.name} is not positive")
-                figures[f"de_{mhz}_s{state}_pct"] = 100.0 * power_w(point.phasor, load_ohm) / point.vddh_w
-                powers.append(level)
-        best[mhz] = max(powers)
-    for mhz, level in best.items():
-        figures[f"best_{mhz}_dbm"] = level
-    ripple = [best[mhz] for mhz in BAND_RIPPLE_MHZ]
+        point = serving_window([m for m in full if m.window.mhz == mhz], "band", f"at {mhz} MHz")
+        table[mhz] = dbm(power_w(point.phasor, load_ohm))
+        figures[f"table_{mhz}_dbm"] = table[mhz]
+        figures[f"table_{mhz}_state"] = point.window.state
+    missing = [mhz for mhz in BAND_RIPPLE_MHZ if mhz not in table]
+    if missing:
+        raise MeasureError(f"band: no code-255 window at {', '.join(map(str, missing))} MHz")
+    ripple = [table[mhz] for mhz in BAND_RIPPLE_MHZ]
     return {"ripple_db": max(ripple) - min(ripple), **figures}
 
 

@@ -44,7 +44,24 @@ BAND_SETTLE_CYCLES = 10
 STEP_ZERO_CYCLES = 4
 STEP_AFTER_CYCLES = 5
 
-BAND_POINTS_HZ = [1.7e9, 1.9e9, 2.1e9, 2.2e9, 2.3e9, 2.5e9, 2.7e9]
+BAND_POINTS_HZ = [1.7e9, 1.9e9, 2.1e9, 2.3e9, 2.5e9, 2.7e9]
+
+# Band table: band_sel = 1 serves every carrier up to LOW_BAND_TOP_HZ, band_sel = 0 above
+# Every row is judged in the state that the table gives its carrier. The band bench
+# also runs the other state at the two band points beside the crossover.
+LOW_BAND_TOP_HZ = 2.3e9
+
+# Band change through the amplitude encoder's sequence, in 4-ns code periods
+# The code goes to 0, band_sel follows one period later, and the code returns
+# four periods after it went to 0.
+CODE_PERIOD_S = 4e-9
+BAND_SEL_DELAY_PERIODS = 1
+BAND_HOLD_PERIODS = 4
+
+
+def table_state(carrier_hz):
+    """band_sel that the band table gives a carrier."""
+    return 1 if carrier_hz <= LOW_BAND_TOP_HZ * (1 + 1e-9) else 0
 
 
 def enables(code):
@@ -76,7 +93,8 @@ def stepped(steps, carrier_hz, start_cycles):
         edges.append((time, pin_levels(code, state)))
         start = time + settle * period
         windows.append({"code": code, "state": state, "carrier_hz": carrier_hz,
-                        "start_s": start, "cycles": measure})
+                        "start_s": start, "cycles": measure,
+                        "serving": state == table_state(carrier_hz)})
         time = start + measure * period
     return edges, windows, time
 
@@ -104,17 +122,26 @@ def pwl_sources(edges, title):
 
 def channel_schedule():
     staircase = [0, 1, 2, 4, 8] + [16 * m for m in range(1, 16)] + [255]
-    steps = [(code, 1, SETTLE_CYCLES, MEASURE_CYCLES) for code in staircase]
-    steps.append((255, 0, STATE_SETTLE_CYCLES, MEASURE_CYCLES))
-    return steps
+    state = table_state(CARRIER_HZ)
+    return [(code, state, SETTLE_CYCLES, MEASURE_CYCLES) for code in staircase]
 
 
 def dnl_schedule():
     codes = [0]
     for m in range(1, 16):
         codes += [16 * m - 1, 16 * m]
-    return [(code, 1, DNL_CARRY_SETTLE_CYCLES if code % 16 == 0 and code else DNL_SETTLE_CYCLES,
+    state = table_state(CARRIER_HZ)
+    return [(code, state, DNL_CARRY_SETTLE_CYCLES if code % 16 == 0 and code else DNL_SETTLE_CYCLES,
              MEASURE_CYCLES) for code in codes]
+
+
+def band_change(edges, time, state):
+    """Append the encoder's band change to the other state, then full code; return the code's return time."""
+    edges.append((time, pin_levels(0, state)))
+    edges.append((time + BAND_SEL_DELAY_PERIODS * CODE_PERIOD_S, pin_levels(0, 1 - state)))
+    back = time + BAND_HOLD_PERIODS * CODE_PERIOD_S
+    edges.append((back, pin_levels(255, 1 - state)))
+    return back
 
 
 def vcas_step(edges, time, state):
@@ -129,16 +156,26 @@ def vcas_step(edges, time, state):
     return record, stop
 
 
-def write_stepped(name, steps, title, step_tail=False):
+def write_stepped(name, steps, title, step_tail=False, other_tail=False):
     edges, windows, stop = stepped(steps, CARRIER_HZ, START_CYCLES)
+    state = steps[-1][1]
+    schedule = {"bench": name, "load_ohm": LOAD_OHM, "windows": windows}
+    if step_tail:
+        record, stop = vcas_step(edges, stop, state)
+        record["file"] = f"{name}.dat"
+        schedule["vcas_step"] = record
+
+    # Reach full code in the other state through the encoder's band change
+    if other_tail:
+        back = band_change(edges, stop, state)
+        start = back + STATE_SETTLE_CYCLES / CARRIER_HZ
+        windows.append({"code": 255, "state": 1 - state, "carrier_hz": CARRIER_HZ,
+                        "start_s": start, "cycles": MEASURE_CYCLES,
+                        "serving": 1 - state == table_state(CARRIER_HZ)})
+        stop = start + MEASURE_CYCLES / CARRIER_HZ
     for window in windows:
         window["name"] = f"c{window['code']}_s{window['state']}"
         window["file"] = f"{name}.dat"
-    schedule = {"bench": name, "load_ohm": LOAD_OHM, "windows": windows}
-    if step_tail:
-        record, stop = vcas_step(edges, stop, steps[-1][1])
-        record["file"] = f"{name}.dat"
-        schedule["vcas_step"] = record
     (OUT / f"{name}.inc").write_text(
         pwl_sources(edges, title) + f".param tstop={stop + 2 / CARRIER_HZ:.6e}\n")
     (OUT / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
@@ -169,27 +206,42 @@ def write_step():
     (OUT / "step.inc").write_text("\n".join(lines) + "\n")
 
 
+def band_runs():
+    """(carrier, state) of each band run: the table's state, and both beside the crossover."""
+    below = max(carrier for carrier in BAND_POINTS_HZ if table_state(carrier) == 1)
+    above = min(carrier for carrier in BAND_POINTS_HZ if table_state(carrier) == 0)
+    runs = []
+    for carrier in BAND_POINTS_HZ:
+        state = table_state(carrier)
+        runs.append((carrier, state))
+        if carrier in (below, above):
+            runs.append((carrier, 1 - state))
+    return runs
+
+
 def write_band():
     """One run a point and state; benches/band.sp loops in the same order."""
     windows = []
-    run = 0
-    for carrier in BAND_POINTS_HZ:
-        for state in (1, 0):
-            run += 1
-            start = BAND_SETTLE_CYCLES / carrier
-            windows.append({"name": f"f{carrier / 1e6:.0f}_s{state}", "file": f"band_{run}.dat",
-                            "code": 255, "state": state, "carrier_hz": carrier,
-                            "start_s": start, "cycles": MEASURE_CYCLES})
+    for run, (carrier, state) in enumerate(band_runs(), start=1):
+        start = BAND_SETTLE_CYCLES / carrier
+        windows.append({"name": f"f{carrier / 1e6:.0f}_s{state}", "file": f"band_{run}.dat",
+                        "code": 255, "state": state, "carrier_hz": carrier,
+                        "start_s": start, "cycles": MEASURE_CYCLES,
+                        "serving": state == table_state(carrier)})
     schedule = {"bench": "band", "load_ohm": LOAD_OHM, "windows": windows}
     (OUT / "band.json").write_text(json.dumps(schedule, indent=1) + "\n")
+    carriers = " ".join(f"{carrier:.1e}" for carrier, _ in band_runs())
+    states = " ".join(str(state) for _, state in band_runs())
+    print(f"band runs: carriers ( {carriers} ) states ( {states} )")
 
 
 def main():
     OUT.mkdir(exist_ok=True)
     print("writing channel schedule")
     write_stepped("channel", channel_schedule(),
-                  "Channel staircase at 2.2 GHz, full code in the other tertiary state, "
-                  "then a step from code 0 to 255", step_tail=True)
+                  "Channel staircase at 2.2 GHz in the band table's state, a step from code 0 "
+                  "to 255, then full code in the other state after the encoder's band change",
+                  step_tail=True, other_tail=True)
     print("writing dnl schedule")
     write_stepped("dnl", dnl_schedule(), "Carry codes 16m-1 and 16m at 2.2 GHz")
     print("writing band schedule")

@@ -89,6 +89,7 @@ def write_run(folder, bench, plan, cycles=4, slot_cycles=6, points=100, seed=1, 
                 "name": entry["name"], "file": file, "code": entry["code"],
                 "state": entry["state"], "carrier_hz": carrier,
                 "start_s": index * slot + period, "cycles": cycles,
+                "serving": entry.get("serving", True),
             })
         write_data(folder / file, columns)
     schedule = folder / f"{bench}.json"
@@ -114,9 +115,9 @@ def figures_of(result):
     return figures
 
 
-def measured(code, state, phasor, vddh_w=0.2, vddl_w=0.012, carrier_hz=CARRIER, vcas=None):
+def measured(code, state, phasor, vddh_w=0.2, vddl_w=0.012, carrier_hz=CARRIER, vcas=None, serving=True):
     window = measure.Window(
-        f"c{code}_s{state}_{round(carrier_hz / 1e6)}", "run.dat", code, state, carrier_hz, 0.0, 4)
+        f"c{code}_s{state}_{round(carrier_hz / 1e6)}", "run.dat", code, state, carrier_hz, 0.0, 4, serving)
     return measure.Measurement(window, complex(phasor), vddh_w, vddl_w, vcas)
 
 
@@ -206,7 +207,7 @@ def channel_set(phasors, state=1, other_full=None, vddh_w=None):
               for code, phasor in zip(measure.STAIRCASE_CODES, phasors)]
     other = 1 - state
     other_phasor = phasors[-1] * 0.9 if other_full is None else other_full
-    result.append(measured(255, other, other_phasor, vddh_w=vddh_w.get((255, other), 0.2)))
+    result.append(measured(255, other, other_phasor, vddh_w=vddh_w.get((255, other), 0.2), serving=False))
     return result
 
 
@@ -235,24 +236,43 @@ def test_step_ratio_counts_only_the_projection():
     assert np.allclose(ratios, 1.0, atol=1e-9)
 
 
-@pytest.mark.parametrize("better_state", [0, 1])
-def test_channel_picks_better_state(better_state):
+@pytest.mark.parametrize("other_gain", [1.25, 0.8])
+def test_channel_takes_the_table_state(other_gain):
     phasors = staircase(np.full(16, 0.1))
     full = phasors[-1]
-    other_full = full * (1.25 if better_state == 0 else 0.8)
+    other_full = full * other_gain
     vddh_w = {(255, 1): 0.25, (255, 0): 0.4}
     figures = measure.channel_figures(channel_set(phasors, 1, other_full, vddh_w), LOAD)
 
-    best = full if better_state == 1 else other_full
-    best_vddh = vddh_w[(255, better_state)]
-    best_power = abs(best) ** 2 / (2 * LOAD)
-    assert abs(figures["pout_dbm"] - dbm_of(abs(best))) < 1e-9
-    assert abs(figures["de_pct"] - 100 * best_power / best_vddh) < 1e-9
-    assert abs(figures["ptotal_mw"] - 1e3 * (best_vddh + 0.012)) < 1e-9
-    assert abs(figures["pvddh_mw"] - 1e3 * best_vddh) < 1e-9
+    full_power = abs(full) ** 2 / (2 * LOAD)
+    assert abs(figures["pout_dbm"] - dbm_of(abs(full))) < 1e-9
+    assert abs(figures["de_pct"] - 100 * full_power / 0.25) < 1e-9
+    assert abs(figures["ptotal_mw"] - 1e3 * (0.25 + 0.012)) < 1e-9
+    assert abs(figures["pvddh_mw"] - 250.0) < 1e-9
     assert abs(figures["pvddl_mw"] - 12.0) < 1e-9
     zero_power = abs(phasors[0]) ** 2 / (2 * LOAD)
-    assert abs(figures["code0_dbc"] - 10 * math.log10(zero_power / best_power)) < 1e-9
+    assert abs(figures["code0_dbc"] - 10 * math.log10(zero_power / full_power)) < 1e-9
+    assert abs(figures["pout_other_dbm"] - dbm_of(abs(other_full))) < 1e-9
+    assert abs(figures["de_other_pct"] - 100 * abs(other_full) ** 2 / (2 * LOAD) / 0.4) < 1e-9
+
+
+def test_channel_refuses_a_staircase_outside_the_table_state():
+    measurements = channel_set(staircase(np.full(16, 0.1)))
+    flipped = [measure.Measurement(measure.Window(m.window.name, m.window.file, m.window.code, m.window.state,
+                                                  m.window.carrier_hz, m.window.start_s, m.window.cycles,
+                                                  not m.window.serving if m.window.code == 255 else True),
+                                   m.phasor, m.vddh_w, m.vddl_w) for m in measurements]
+    with pytest.raises(measure.MeasureError, match="band table gives state 0"):
+        measure.channel_figures(flipped, LOAD)
+
+
+def test_channel_needs_one_table_window_at_full_code():
+    measurements = channel_set(staircase(np.full(16, 0.1)))
+    both = [measure.Measurement(measure.Window(m.window.name, m.window.file, m.window.code, m.window.state,
+                                               m.window.carrier_hz, m.window.start_s, m.window.cycles, True),
+                                m.phasor, m.vddh_w, m.vddl_w) for m in measurements]
+    with pytest.raises(measure.MeasureError, match="more than one window in the band table's state"):
+        measure.channel_figures(both, LOAD)
 
 
 def test_channel_code128_efficiency_and_curve():
@@ -271,8 +291,10 @@ def test_channel_needs_every_code():
     with pytest.raises(measure.MeasureError, match="code 128"):
         measure.channel_figures(without_128, LOAD)
     without_other = [m for m in measurements if m.window.state == 1]
-    with pytest.raises(measure.MeasureError, match="code 255 in state 0"):
-        measure.channel_figures(without_other, LOAD)
+    assert "pout_other_dbm" not in measure.channel_figures(without_other, LOAD)
+    without_full = [m for m in measurements if m.window.code != 255 or m.window.state == 0]
+    with pytest.raises(measure.MeasureError, match="no window in the band table's state at code 255"):
+        measure.channel_figures(without_full, LOAD)
 
 
 # DNL
@@ -369,32 +391,39 @@ def test_dnl_cascode_pair():
 BAND_MHZ = (1700, 1900, 2100, 2200, 2300, 2500, 2700)
 
 
-def band_set(levels):
-    """levels maps (MHz, state) to dBm."""
+LOW_BAND_TOP = 2300
+
+
+def band_set(levels, top=LOW_BAND_TOP):
+    """levels maps (MHz, state) to dBm; state 1 serves carriers up to top MHz."""
     result = []
     for (mhz, state), level in levels.items():
         amplitude = math.sqrt(2 * LOAD * 1e-3 * 10 ** (level / 10))
-        result.append(measured(255, state, amplitude, carrier_hz=mhz * 1e6))
+        serving = state == (1 if mhz <= top else 0)
+        result.append(measured(255, state, amplitude, carrier_hz=mhz * 1e6, serving=serving))
     return result
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_band_ripple(swap):
-    high = {1700: 15.0, 1900: 16.2, 2100: 17.0, 2200: 10.0, 2300: 16.9, 2500: 16.0, 2700: 15.4}
-    low = {1700: 16.5, 1900: 16.8, 2100: 16.1, 2200: 9.0, 2300: 15.0, 2500: 14.0, 2700: 13.0}
-    states = (1, 0) if swap else (0, 1)
+def test_band_ripple_in_the_table_state(swap):
+    first = {1700: 15.0, 1900: 16.2, 2100: 17.0, 2200: 10.0, 2300: 16.9, 2500: 16.0, 2700: 15.4}
+    second = {1700: 16.5, 1900: 16.8, 2100: 16.1, 2200: 9.0, 2300: 15.0, 2500: 14.0, 2700: 13.0}
+    low, high = (second, first) if swap else (first, second)
     levels = {}
     for mhz in BAND_MHZ:
-        levels[(mhz, states[0])] = high[mhz]
-        levels[(mhz, states[1])] = low[mhz]
+        levels[(mhz, 1)] = low[mhz]
+        levels[(mhz, 0)] = high[mhz]
     figures = measure.band_figures(band_set(levels), LOAD)
 
-    best = {mhz: max(high[mhz], low[mhz]) for mhz in BAND_MHZ}
-    assert figures["ripple_db"] == pytest.approx(17.0 - 15.4, abs=1e-9)
+    table = {mhz: low[mhz] if mhz <= LOW_BAND_TOP else high[mhz] for mhz in BAND_MHZ}
+    ripple = [table[mhz] for mhz in measure.BAND_RIPPLE_MHZ]
+    assert figures["ripple_db"] == pytest.approx(max(ripple) - min(ripple), abs=1e-9)
+    assert figures["ripple_db"] == pytest.approx(4.0 if not swap else 1.8, abs=1e-9)
     for mhz in BAND_MHZ:
-        assert figures[f"best_{mhz}_dbm"] == pytest.approx(best[mhz], abs=1e-9)
-        assert figures[f"p_{mhz}_s{states[0]}_dbm"] == pytest.approx(high[mhz], abs=1e-9)
-        assert figures[f"p_{mhz}_s{states[1]}_dbm"] == pytest.approx(low[mhz], abs=1e-9)
+        assert figures[f"table_{mhz}_dbm"] == pytest.approx(table[mhz], abs=1e-9)
+        assert figures[f"table_{mhz}_state"] == (1 if mhz <= LOW_BAND_TOP else 0)
+        assert figures[f"p_{mhz}_s1_dbm"] == pytest.approx(low[mhz], abs=1e-9)
+        assert figures[f"p_{mhz}_s0_dbm"] == pytest.approx(high[mhz], abs=1e-9)
 
 
 def test_band_efficiency_per_point():
@@ -411,14 +440,16 @@ def test_band_efficiency_per_point():
         measure.band_figures(points, LOAD)
 
 
-def test_band_needs_both_states():
-    levels = {(mhz, state): 16.0 for mhz in BAND_MHZ for state in (0, 1)}
-    del levels[(2500, 1)]
-    with pytest.raises(measure.MeasureError, match="2500 MHz in state 1"):
-        measure.band_figures(band_set(levels), LOAD)
+def test_band_needs_the_table_state_only():
+    levels = {(mhz, 1 if mhz <= LOW_BAND_TOP else 0): 16.0 for mhz in BAND_MHZ}
+    assert measure.band_figures(band_set(levels), LOAD)["ripple_db"] == pytest.approx(0.0, abs=1e-9)
+    del levels[(2500, 0)]
     levels[(2500, 1)] = 16.0
-    del levels[(2200, 0)]
-    assert "best_2200_dbm" in measure.band_figures(band_set(levels), LOAD)
+    with pytest.raises(measure.MeasureError, match="no window in the band table's state at 2500 MHz"):
+        measure.band_figures(band_set(levels), LOAD)
+    del levels[(2500, 1)]
+    with pytest.raises(measure.MeasureError, match="no code-255 window at 2500 MHz"):
+        measure.band_figures(band_set(levels), LOAD)
 
 
 # Command line, whole benches
@@ -429,7 +460,7 @@ def channel_plan(state=1):
              "phasor": phasor, "vddh_a": 0.05 + 0.0005 * code}
             for code, phasor in zip(measure.STAIRCASE_CODES, phasors)]
     plan.append({"name": f"c255_s{1 - state}", "file": "channel.dat", "code": 255,
-                 "state": 1 - state, "phasor": phasors[-1] * 0.8, "vddh_a": 0.15})
+                 "state": 1 - state, "phasor": phasors[-1] * 0.8, "vddh_a": 0.15, "serving": False})
     return plan, phasors
 
 
@@ -482,12 +513,14 @@ def test_cli_band(tmp_path):
         for state in (0, 1):
             amplitude = 1.5 + 0.05 * index * (1 if state else -1)
             plan.append({"name": f"f{mhz}_s{state}", "file": f"band_{mhz}_s{state}.dat",
-                         "code": 255, "state": state, "phasor": amplitude, "carrier_hz": mhz * 1e6})
+                         "code": 255, "state": state, "phasor": amplitude, "carrier_hz": mhz * 1e6,
+                         "serving": state == (1 if mhz <= LOW_BAND_TOP else 0)})
     schedule = write_run(tmp_path, "band", plan)
     figures = figures_of(run_cli("band", "--schedule", schedule, "--dir", tmp_path))
-    assert figures["best_1700_dbm"] == pytest.approx(dbm_of(1.5), abs=0.01)
+    assert figures["table_1700_dbm"] == pytest.approx(dbm_of(1.5), abs=0.01)
+    assert figures["table_2700_state"] == 0
     assert figures["p_2700_s0_dbm"] == pytest.approx(dbm_of(1.5 - 0.3), abs=0.01)
-    assert figures["ripple_db"] == pytest.approx(dbm_of(1.8) - dbm_of(1.5), abs=0.01)
+    assert figures["ripple_db"] == pytest.approx(dbm_of(1.7) - dbm_of(1.2), abs=0.01)
 
 
 # Bad inputs
@@ -503,7 +536,7 @@ def case_run(tmp_path, name):
     """Schedule one window on a data file in tmp_path."""
     schedule = tmp_path / "channel.json"
     window = {"name": "c255_s1", "file": name, "code": 255, "state": 1,
-              "carrier_hz": CARRIER, "start_s": 0.0, "cycles": 1}
+              "carrier_hz": CARRIER, "start_s": 0.0, "cycles": 1, "serving": True}
     schedule.write_text(json.dumps({"bench": "channel", "load_ohm": LOAD, "windows": [window]}))
     return run_cli("channel", "--schedule", schedule, "--dir", tmp_path)
 
@@ -579,11 +612,25 @@ def test_bad_missing_dnl_carry(tmp_path):
 
 def test_bad_missing_band_point(tmp_path):
     plan = [{"name": f"f{mhz}_s{state}", "file": f"band_{mhz}_s{state}.dat", "code": 255,
-             "state": state, "phasor": 1.5, "carrier_hz": mhz * 1e6}
-            for mhz in BAND_MHZ for state in (0, 1) if (mhz, state) != (1900, 0)]
+             "state": state, "phasor": 1.5, "carrier_hz": mhz * 1e6, "serving": state == 1}
+            for mhz in BAND_MHZ for state in (0, 1) if mhz != 1900]
     schedule = write_run(tmp_path, "band", plan, cycles=2, slot_cycles=3, points=40)
     expect_failure(run_cli("band", "--schedule", schedule, "--dir", tmp_path),
-                   "no code-255 window at 1900 MHz in state 0")
+                   "no code-255 window at 1900 MHz")
+
+
+def test_bad_serving_flag(tmp_path):
+    plan, _ = channel_plan()
+    schedule = write_run(tmp_path, "channel", plan)
+    text = json.loads(schedule.read_text())
+    text["windows"][0]["serving"] = "yes"
+    schedule.write_text(json.dumps(text))
+    expect_failure(run_cli("channel", "--schedule", schedule, "--dir", tmp_path),
+                   "serving must be true or false")
+    del text["windows"][0]["serving"]
+    schedule.write_text(json.dumps(text))
+    expect_failure(run_cli("channel", "--schedule", schedule, "--dir", tmp_path),
+                   "serving must be true or false")
 
 
 def test_bad_schedule_for_other_bench(tmp_path):
