@@ -28,8 +28,10 @@ module amplitude_encoder (
     end
 
     // Count the hold down
-    // A request that changes again while the switches settle starts the hold over,
-    // so the last toggle is always followed by three periods with the cells off.
+    // band_request is compared ahead of any register, so the enables fall at the
+    // edge that first sees it, the first edge after reset included. A request that
+    // changes again while the switches settle starts the hold over, so the last
+    // toggle is always followed by three periods with the cells off.
     assign band_change = band_request != band_sel;
 
     always_comb begin

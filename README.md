@@ -80,14 +80,14 @@ CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`).
 | clk_p, clk_n | in | VDDL | Phase-modulated carrier, differential, from 50 ohms. Each pin is terminated in 2.6 kohm inside the macro |
 | en_t0 to en_t14 | in | VDDL | Thermometer enables of the MSB cells. Each enable pin drives a divider of about 20 kohm and a cap_cmim to vcas (100 fF) |
 | en_b0 to en_b3 | in | VDDL | Binary enables of the LSB cells (1, 2, 4 and 8 LSB), with the same divider and the binary fraction of the vcas capacitor |
-| band_sel | in | VDDL | 1 closes the tertiary switch (Ct in, low band) |
+| band_sel | in | VDDL | From the encoder's band_sel output. 1 closes the tertiary switch (Ct in, low band) and the trap switch. The pin drives each switch's level-shifter input (about 43 fF) |
 | d_p, d_n | inout | VDDH | Drains, to the primary ends |
 | t_p, t_n | inout | | Tertiary winding ends |
 | vddh | supply | 1.8 to 2.2 V | Primary centre tap, cascode bias and level shifter |
 | vddl | supply | 1.08 to 1.32 V | Clock and cell drivers, level-shifter input |
 | vss | ground | | Sources and substrate |
 
-The code maps to the enables as follows: en_t[i] is high when code[7:4] > i, and en_b[j] is code[j]. The amplitude encoder (`rtl/amplitude_encoder.sv`) registers the code at 250 MHz and makes this mapping, and every enable comes straight from one of its flip-flops. Its pins and the model's use are in `doc/datasheet.md`.
+The code maps to the enables as follows: en_t[i] is high when code[7:4] > i, and en_b[j] is code[j]. The amplitude encoder (`rtl/amplitude_encoder.sv`) registers the code at 250 MHz and makes this mapping, and every enable and band_sel come straight from one of its flip-flops. It also registers the requested band (band_request) and changes band_sel only while every enable is low (Model, encoder and EVM). Its pins and the model's use are in `doc/datasheet.md`.
 
 ## Getting started
 
@@ -139,7 +139,7 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 | Bench | What it runs | Figures |
 |---|---|---|
 | channel | A command (`benches/channel.py`): codes 0, 1, 2, 4, 8, 16, 32, ..., 240, 255 at 2.2 GHz with band_sel = 1, each code 3 settling and 2 measured carrier cycles, then 255 with band_sel = 0 after 10 cycles, then code 0 for 4 cycles and a step to 255 with 5 cycles after it; then the model table from that run, the model in Icarus at every code, and the EVM on the model | pout_dbm, de_pct, code0_dbc, ptotal_mw, pvddh_mw, pvddl_mw, de128_pct, step_ratio_min, vcas_step_mv, pout_CODE_dbm, lsbW_weight_lsb, lsb_weight_err_lsb, model_pout_dbm, model_error_db, evm_db |
-| encoder | A command with no corners (`rtl/run_encoder_bench.py`): the encoder drives the model at its typical table through every code and both reset states, and the reset test starts from unknown state | failures, unknown_outputs |
+| encoder | A command with no corners (`rtl/run_encoder_bench.py`): the encoder drives the model at its typical table through every code, band changes and both reset states, and the reset test starts from unknown state | failures, unknown_outputs |
 | flow | A command with no corners (`flow/run_flow.py`): the stock flow from RTL to routed GDS, then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate | setup_slack_ns, hold_slack_ns, drc_violations |
 | dnl | Codes 0, 15, 16, 31, ..., 239, 240, 8 settling cycles for 16m-1 and 6 for the carry 16m, 2 measured cycles each | dnl_max_lsb, dnl_worst_code, dnl_CODE_lsb, vcas_pair_mv |
 | band | Full code at 1.7, 1.9, 2.1, 2.2, 2.3, 2.5 and 2.7 GHz in both states, 10 settling and 2 measured cycles | ripple_db, p_MHZ_sSTATE_dbm, de_MHZ_sSTATE_pct, best_MHZ_dbm |
@@ -156,7 +156,9 @@ Output amplitudes are lock-in I and Q integrals of the output over whole carrier
 
 The channel bench writes the model's table from its own transistor run at each corner: the output phasor at codes 0 and 16m, and the LSB weights measured at codes 1, 2, 4 and 8 as fractions of A(16) - A(0). The model (`model/brovane_model.sv`) adds an LSB's fraction of the local segment step at higher codes, and of the 224-to-240 step above code 240. The bench runs the model in Icarus at every code and prints the model's full-code output against the transistors' (model_error_db), the LSB weights in LSB (lsbW_weight_lsb) and their largest gap from the binary weights (lsb_weight_err_lsb, held to 0.5 LSB at tt by the project's own row lsb_weights). `model/evm.py` then computes 256-QAM EVM on the model's 256 codes after a static lookup predistortion: 4096 symbols with seed 1, root-raised-cosine shaping with a roll-off of 0.25 at 8 samples a symbol, the envelope peak mapped to the largest output, the inverse AM-AM and AM-PM from the model's codes and an ideal phase path, and the error over every sample after a least-squares complex gain (`python3 model/evm.py --help`).
 
-The encoder bench drives the model through the encoder with the typical table (`model/tables/tt.table`) and checks the enables, the zero enables under reset and a rising model output at every code step. The reset test starts with every signal unknown and counts unknown encoder outputs after reset is asserted and after it is released. The flow script routes the encoder with the stock OpenROAD flow at both Liberty corners (slow 1.08 V 125 C, fast 1.32 V -40 C) and times the routed design with OpenSTA at each corner alone, with the flow's extracted parasitics and a 5% derate on cell and net delays. The flow's parasitics are its nominal extraction at both corners, so the 5% net derate is the only RC margin.
+The encoder drives band_sel to the level shifters of the tertiary switch and the trap switch. A band change at full code would half-switch both switches, so the encoder holds the code at 0 for exactly 4 code periods (16 ns) around it. The enables fall at the first clock edge that sees the new band_request, band_sel follows one edge later after a whole period with every cell off, and the code returns three edges after that, once both switches have settled (they settle within 6.3 ns). A request that changes again during the hold starts it over, so band_sel never moves with an enable high and the code always returns three periods after its last move. Reset clears every enable and sets band_sel to 1 (low band, the state of the channel bench and the model) at once, with or without the clock, so you should assert it with the code at 0 whenever band_sel may be 0.
+
+The encoder bench drives the model through the encoder with the typical table (`model/tables/tt.table`) and checks the enables, the zero enables and band_sel = 1 under reset, and a rising model output at every code step. It checks the band changes after every clock edge: exactly 4 periods of zero enables, band_sel moving only after a whole period with them low, the code back three periods after band_sel moves, a request changed again during the hold or withdrawn before band_sel moves, a release from reset into the high band and 4000 clocks of random codes and requests. The reset test starts with every signal unknown and counts unknown encoder outputs, band_sel included, after reset is asserted and after it is released. The flow script routes the encoder with the stock OpenROAD flow at both Liberty corners (slow 1.08 V 125 C, fast 1.32 V -40 C) and times the routed design with OpenSTA at each corner alone, with the flow's extracted parasitics and a 5% derate on cell and net delays. The flow's parasitics are its nominal extraction at both corners, so the 5% net derate is the only RC margin.
 
 ## Yield
 

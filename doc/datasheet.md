@@ -25,10 +25,12 @@ The amplitude encoder (rtl/amplitude_encoder.sv) sits in front of the enables.
 | clk | in | Code clock, 250 MHz |
 | rst_n | in | Active-low reset. It clears every enable at once, with or without the clock, and must be released in step with clk |
 | code[7:0] | in | Amplitude code |
+| band_request | in | Requested band state, 1 for the low band |
 | en_t[14:0] | out | en_t[i] is high when code[7:4] > i, one clock after the code |
 | en_b[3:0] | out | code[3:0], one clock after the code |
+| band_sel | out | Registered band state, to the macro's band_sel pin. It is 1 in reset |
 
-Every enable comes straight from a flip-flop, so the cell drivers never see a decode glitch.
+Every enable comes straight from a flip-flop, so the cell drivers never see a decode glitch. When band_request changes, the enables are 0 for exactly 4 clocks (16 ns), and band_sel follows the request one clock after they fall, so both band switches move and settle with every cell off. A request that changes again during the hold starts the hold over. Reset sets band_sel to 1 at once, so assert it with the code at 0 whenever band_sel may be 0.
 
 ## Operating conditions
 
