@@ -4,7 +4,7 @@ Brovane band, full code at the six band points
 * the crossover in the other state too. The winding Q follows the carrier, as
 * the network model sets it from fc.
 
-.param fc=2.2e9 bsel=1 code_a=255 code_b=255 tstep=1n
+.param fc=2.2e9 bsel=1 code_a=255 code_b=255 tstep=1n tchange=1
 .param tstop={14/fc}
 .include benches/fixture.spice
 .include benches/stimulus/step.inc

@@ -3,7 +3,7 @@ Brovane reference deck, 12 ns of the channel at full code
 * bench, as multiples of its CPU time, so the budget does not depend on the
 * machine that runs it.
 
-.param fc=2.2e9 bsel=1 code_a=255 code_b=255 tstep=1n
+.param fc=2.2e9 bsel=1 code_a=255 code_b=255 tstep=1n tchange=1
 .include benches/fixture.spice
 .include benches/stimulus/step.inc
 
