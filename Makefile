@@ -11,7 +11,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard $(CELL_DIR)/*.sch))))
 # xschem keeps only the last --tcl option, so both settings go in one.
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: main netlists layout extract stimulus stimulus-check unit-tests signoff test yield model-table plots clean
+.PHONY: main netlists layout extract stimulus stimulus-check unit-tests signoff test yield band-slow model-table plots clean
 .DEFAULT_GOAL := main
 
 PYTHON ?= python3
@@ -108,6 +108,15 @@ yield: netlists layout extract
 	@echo "yield: dnl bench at ss_cold over $(YIELD_SEEDS) seeds, $(YIELD_JOBS) at a time, about 20 CPU minutes a seed"
 	$(SIGNOFF) sim signoff/brovane.toml dnl --corner ss_cold --samples $(YIELD_SEEDS) -j $(YIELD_JOBS) --out $(YIELD_DIR)
 	$(PYTHON) tools/dnl_yield.py $(YIELD_DIR) doc/yield.csv
+
+# Run the band bench at the slow corners and keep the runs for the datasheet
+# The band row is held at tt; this shows what the slow corners give over the band.
+BAND_SLOW_DIR := build/band-slow
+
+band-slow: netlists layout extract
+	@echo "band-slow: band bench at ss_hot, then at ss_cold, about 10 CPU minutes each"
+	$(SIGNOFF) sim signoff/brovane.toml band --corner ss_hot --out $(BAND_SLOW_DIR)/ss_hot
+	$(SIGNOFF) sim signoff/brovane.toml band --corner ss_cold --out $(BAND_SLOW_DIR)/ss_cold
 
 # Netlist every cell as its own .subckt, one after another.
 # xschem is run from the cell folder because it looks up a placed symbol there.

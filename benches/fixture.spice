@@ -19,9 +19,11 @@ Vvddh vddh 0 {vdd}
 Vvddl vddl 0 {vlogic}
 
 * Differential clock from 50 ohms
-Vclk_p src_clk_p 0 PULSE(0 {vlogic} 0 {tedge} {tedge} {0.5/fc-tedge} {1/fc})
+* clk_stop = 1 holds clk_p high and clk_n low, a carrier stopped in its first half.
+.param clk_stop=0
+Vclk_p src_clk_p 0 PULSE({vlogic*clk_stop} {vlogic} 0 {tedge} {tedge} {0.5/fc-tedge} {1/fc})
 Rclk_p src_clk_p clk_p 50
-Vclk_n src_clk_n 0 PULSE(0 {vlogic} {0.5/fc} {tedge} {tedge} {0.5/fc-tedge} {1/fc})
+Vclk_n src_clk_n 0 PULSE(0 {vlogic*(1-clk_stop)} {0.5/fc} {tedge} {tedge} {0.5/fc-tedge} {1/fc})
 Rclk_n src_clk_n clk_n 50
 
 * Macro and its network

@@ -245,6 +245,74 @@ def write_band():
     print(f"band runs: carriers ( {carriers} ) states ( {states} )")
 
 
+# Stress runs: carrier, band_sel, code after the step, band change, clock stopped
+# The full-code carriers are the band edges, 2.2 GHz, the last carrier of each state
+# beside the crossover and the worst harmonic carrier of each state that the
+# network's AC bench prints. The band change leaves the low-band state at the crossover.
+FIRST_HIGH_BAND_HZ = LOW_BAND_TOP_HZ + 10e6
+WORST_HARMONIC_HZ = {1: 1.9e9, 0: 2.5e9}
+STRESS_RUNS = [
+    (1.7e9, 255, 0), (2.2e9, 255, 0), (2.7e9, 255, 0),
+    (LOW_BAND_TOP_HZ, 255, 0), (FIRST_HIGH_BAND_HZ, 255, 0),
+    (WORST_HARMONIC_HZ[1], 255, 0), (WORST_HARMONIC_HZ[0], 255, 0),
+    (2.2e9, 128, 0), (LOW_BAND_TOP_HZ, 255, 1),
+]
+
+STOPPED_EXTRA = """
+  * supply current with the carrier stopped, over the last 4 ns
+  if $stops[$run] > 0
+    let t_end = time[length(time) - 1]
+    let t_from = t_end - 4e-9
+    let ivddh_avg = 1e9
+    meas tran ivddh_avg avg i(vvddh) from=$&t_from to=$&t_end
+    if ivddh_avg > 1e8
+      set missing = "VDDH current"
+      set lost = 1
+    end
+    let stopped_ma = -1e3 * ivddh_avg
+    set stoppedma = "$&stopped_ma"
+    echo "stress: VDDH current with the carrier stopped $stoppedma mA"
+  end
+"""
+
+
+def deck_runs(runs):
+    """Control-language lists of (carrier, state, code, change, stop) runs."""
+    columns = list(zip(*runs))
+    names = ("carriers", "states", "codes", "changes", "stops")
+    lines = []
+    for name, column in zip(names, columns):
+        values = " ".join(f"{value:.3e}" if name == "carriers" else str(value) for value in column)
+        lines.append(f"set {name} = ( {values} )")
+    lines.append("set runlist = ( " + " ".join(str(index + 1) for index in range(len(runs))) + " )")
+    return "\n".join(lines)
+
+
+def write_stress_decks():
+    """The stress, misuse and stopped-carrier decks, from one template."""
+    template = (HERE / "stress.tmpl").read_text()
+    stress = [(carrier, table_state(carrier), code, change, 0) for carrier, code, change in STRESS_RUNS]
+    misuse = [(1.7e9, 1 - table_state(1.7e9), 255, 0, 0), (2.7e9, 1 - table_state(2.7e9), 255, 0, 0)]
+    stopped = [(1.7e9, table_state(1.7e9), 255, 0, 1)]
+    decks = {
+        "stress": ("Brovane device stress in the band table's state",
+                   "* Full code at every carrier of the stress table, code 128 and a band change.",
+                   stress, ""),
+        "misuse": ("Brovane device stress in the wrong band state",
+                   "* Full code at both band edges in the state that the band table does not give them.",
+                   misuse, ""),
+        "stopped": ("Brovane device stress and supply current with the carrier stopped",
+                    "* clk_p held high and clk_n low while the code steps from 0 to 255.",
+                    stopped, STOPPED_EXTRA),
+    }
+    for name, (title, about, runs, extra) in decks.items():
+        figures = '  echo "ivddh_ma = $stoppedma"' if extra else ""
+        text = (template.replace("@TITLE@", title).replace("@ABOUT@", about)
+                .replace("@RUNS@", deck_runs(runs)).replace("@SWITCHES@", "xtert")
+                .replace("@EXTRA@", extra.rstrip("\n")).replace("@FIGURES@\n", figures + "\n" if figures else ""))
+        (HERE / f"{name}.sp").write_text(text)
+
+
 def main():
     OUT.mkdir(exist_ok=True)
     print("writing channel schedule")
@@ -258,6 +326,8 @@ def main():
     write_band()
     print("writing code step sources")
     write_step()
+    print("writing stress, misuse and stopped-carrier decks")
+    write_stress_decks()
     return 0
 
 
