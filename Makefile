@@ -114,7 +114,7 @@ yield: netlists layout extract
 # The drawn blocks carry their children, so that LVS and the extracted view see one netlist each.
 # xschem writes a symbol's template parameters (nf=4) on the .subckt line only when it netlists the
 # cell as a child, so the top line gets them from the cell's own symbol here. A child's .subckt that
-# xschem appends (level_shifter in tertiary_switch) is dropped, since every cell has its own netlist.
+# xschem appends (level_shifter in tertiary_switch and trap_switch) is dropped, since every cell has its own netlist.
 netlists:
 	@mkdir -p "$(HOME)/.xschem" $(XSCHEM_OUT)
 	@set -e; for cell in $(CELLS); do \
@@ -140,8 +140,10 @@ netlists:
 	done
 	@cat $(NETLIST_DIR)/tertiary_switch.spice $(NETLIST_DIR)/level_shifter.spice > $(NETLIST_DIR)/tertiary_switch.tmp
 	@mv $(NETLIST_DIR)/tertiary_switch.tmp $(NETLIST_DIR)/tertiary_switch.spice
+	@cat $(NETLIST_DIR)/trap_switch.spice $(NETLIST_DIR)/level_shifter.spice > $(NETLIST_DIR)/trap_switch.tmp
+	@mv $(NETLIST_DIR)/trap_switch.tmp $(NETLIST_DIR)/trap_switch.spice
 	@cat spice/cell_array.spice $(NETLIST_DIR)/unit_cell.spice > $(NETLIST_DIR)/cell_array.spice
-	@echo "netlists: $(words $(CELLS)) cells in $(NETLIST_DIR), with level_shifter in tertiary_switch and unit_cell in cell_array"
+	@echo "netlists: $(words $(CELLS)) cells in $(NETLIST_DIR), with level_shifter in tertiary_switch and trap_switch and unit_cell in cell_array"
 
 clean:
 	rm -rf $(NETLIST_DIR)
