@@ -52,12 +52,15 @@ N 1500 -270 1500 -290 {lab=vss}
 C {lab_pin.sym} 1500 -290 0 1 {name=l21 sig_type=std_logic lab=vss}
 N 1500 -210 1500 -190 {lab=b}
 C {lab_pin.sym} 1500 -190 0 1 {name=l22 sig_type=std_logic lab=b}
-T {node capacitors, cnode each (0.92p).
+T {node capacitors, cnode each (0.85p).
 Open, Cn in series with them puts the zero
 near 9.8 GHz, and they divide the open
-switch's node swing to 0.56 of n_p's.
+switch's node swing to about 0.56 of n_p's.
+0.85p with the 440u switch's off capacitance
+gives the open series capacitance of 0.92p
+beside a 220u switch, as the network assumes.
 Bottom plates on a and b, as for Cn.} 1560 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -240 0 0 {name=MSW l=0.45u w=220u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -240 0 0 {name=MSW l=0.45u w=440u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 920 -270 920 -290 {lab=a}
 C {lab_pin.sym} 920 -290 0 1 {name=l11 sig_type=std_logic lab=a}
 N 880 -240 860 -240 {lab=g}
@@ -66,9 +69,10 @@ N 920 -210 920 -190 {lab=b}
 C {lab_pin.sym} 920 -190 0 1 {name=l13 sig_type=std_logic lab=b}
 N 920 -240 1030 -240 {lab=vss}
 C {lab_pin.sym} 1030 -240 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {220u/0.45u, 11 fingers of 20u as in the tertiary
-switch. About 9.3 ohm closed at tt, the on-resistance
-that the output network's AC design assumed.} 1050 -160 0 0 0.2 0.2 {}
+T {440u/0.45u, 22 fingers of 20u as in the tertiary switch.
+The network design takes 9.44 ohm closed (a 220u switch at
+tt). With 40 mA at 2.2 GHz a 220u switch reads 17.6 ohm at
+ss_hot, 440u about 7.7, which leaves room for strap resistance.} 1050 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -40 0 0 {name=RA w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 600 -70 600 -90 {lab=gb}
 C {lab_pin.sym} 600 -90 0 1 {name=l15 sig_type=std_logic lab=gb}
