@@ -1,7 +1,8 @@
-Brovane start-up of the tertiary switch and cascode bias
+Brovane start-up of the band switches and cascode bias
 
 .param t_first=10n t_second=210n t_ramp=100n t_edge=200p
 .param l_tert=1.03n k_tert=0.1 r_tert={2*3.14159265*2.2g*l_tert/12}
+.param l_trap=0.515n r_trap={2*3.14159265*2.2g*l_trap/12}
 
 * vddh first, band_sel 0
 Vh1 vddh1 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} {vdd})
@@ -15,6 +16,11 @@ Ra1 ca1 0 {r_tert}
 Lb1 cb1 tn1 {l_tert}
 Rb1 0 cb1 {r_tert}
 K1 La1 Lb1 {k_tert}
+Xtr1 np1 nn1 sel1 vddh1 vddl1 0 trap_switch
+Ln1 np1 cn1 {l_trap}
+Rn1 cn1 vddh1 {r_trap}
+Lm1 dn1 nn1 {l_trap}
+Rm1 vddh1 dn1 {r_trap}
 
 * vddh first, band_sel 1, asserted once vddl is up
 Vh2 vddh2 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} {vdd})
@@ -28,6 +34,11 @@ Ra2 ca2 0 {r_tert}
 Lb2 cb2 tn2 {l_tert}
 Rb2 0 cb2 {r_tert}
 K2 La2 Lb2 {k_tert}
+Xtr2 np2 nn2 sel2 vddh2 vddl2 0 trap_switch
+Ln2 np2 cn2 {l_trap}
+Rn2 cn2 vddh2 {r_trap}
+Lm2 dn2 nn2 {l_trap}
+Rm2 vddh2 dn2 {r_trap}
 
 * vddl first, band_sel 0
 Vh3 vddh3 0 pwl(0 0 {t_second} 0 {t_second+t_ramp} {vdd})
@@ -41,6 +52,11 @@ Ra3 ca3 0 {r_tert}
 Lb3 cb3 tn3 {l_tert}
 Rb3 0 cb3 {r_tert}
 K3 La3 Lb3 {k_tert}
+Xtr3 np3 nn3 sel3 vddh3 vddl3 0 trap_switch
+Ln3 np3 cn3 {l_trap}
+Rn3 cn3 vddh3 {r_trap}
+Lm3 dn3 nn3 {l_trap}
+Rm3 vddh3 dn3 {r_trap}
 
 * vddl first, band_sel 1, asserted once vddl is up
 Vh4 vddh4 0 pwl(0 0 {t_second} 0 {t_second+t_ramp} {vdd})
@@ -54,8 +70,14 @@ Ra4 ca4 0 {r_tert}
 Lb4 cb4 tn4 {l_tert}
 Rb4 0 cb4 {r_tert}
 K4 La4 Lb4 {k_tert}
+Xtr4 np4 nn4 sel4 vddh4 vddl4 0 trap_switch
+Ln4 np4 cn4 {l_trap}
+Rn4 cn4 vddh4 {r_trap}
+Lm4 dn4 nn4 {l_trap}
+Rm4 vddh4 dn4 {r_trap}
 
 .options method=gear reltol=1e-4
+.options klu
 
 .control
 set num_threads=1
@@ -63,6 +85,9 @@ save v(vddh1) v(vddl1) v(vddh3) v(vddl3) v(vcas1)
 save v(xts1.g) v(xts2.g) v(xts3.g) v(xts4.g)
 save v(xts1.x1.q) v(xts2.x1.q) v(xts3.x1.q) v(xts4.x1.q)
 save v(xts1.x1.qb) v(xts2.x1.qb) v(xts3.x1.qb) v(xts4.x1.qb)
+save v(xtr1.g) v(xtr2.g) v(xtr3.g) v(xtr4.g)
+save v(xtr1.x1.q) v(xtr2.x1.q) v(xtr3.x1.q) v(xtr4.x1.q)
+save v(xtr1.x1.qb) v(xtr2.x1.qb) v(xtr3.x1.qb) v(xtr4.x1.qb)
 tran 100p 0.6u
 
 * Start every measure below zero
@@ -96,13 +121,21 @@ let up_vddh_first = max(h_up1, l_up1)
 let up_vddl_first = max(h_up3, l_up3)
 echo "supplies up at $&up_vddh_first s (vddh first) and $&up_vddl_first s (vddl first)"
 
-* Take the worst error of the switch gate and both latch nodes
+* Take the worst error of each switch gate and both latch nodes of its shifter
 * The latch nodes are held too, because the buffers restore a full-swing gate
 * behind a latch that has lost its cross-coupling.
-let miss1 = max(abs(v(xts1.g)), max(abs(v(xts1.x1.q)), abs(v(xts1.x1.qb) - vdd_final)))
-let miss2 = max(abs(v(xts2.g) - vdd_final), max(abs(v(xts2.x1.q) - vdd_final), abs(v(xts2.x1.qb))))
-let miss3 = max(abs(v(xts3.g)), max(abs(v(xts3.x1.q)), abs(v(xts3.x1.qb) - vdd_final)))
-let miss4 = max(abs(v(xts4.g) - vdd_final), max(abs(v(xts4.x1.q) - vdd_final), abs(v(xts4.x1.qb))))
+let tert1 = max(abs(v(xts1.g)), max(abs(v(xts1.x1.q)), abs(v(xts1.x1.qb) - vdd_final)))
+let tert2 = max(abs(v(xts2.g) - vdd_final), max(abs(v(xts2.x1.q) - vdd_final), abs(v(xts2.x1.qb))))
+let tert3 = max(abs(v(xts3.g)), max(abs(v(xts3.x1.q)), abs(v(xts3.x1.qb) - vdd_final)))
+let tert4 = max(abs(v(xts4.g) - vdd_final), max(abs(v(xts4.x1.q) - vdd_final), abs(v(xts4.x1.qb))))
+let trap1 = max(abs(v(xtr1.g)), max(abs(v(xtr1.x1.q)), abs(v(xtr1.x1.qb) - vdd_final)))
+let trap2 = max(abs(v(xtr2.g) - vdd_final), max(abs(v(xtr2.x1.q) - vdd_final), abs(v(xtr2.x1.qb))))
+let trap3 = max(abs(v(xtr3.g)), max(abs(v(xtr3.x1.q)), abs(v(xtr3.x1.qb) - vdd_final)))
+let trap4 = max(abs(v(xtr4.g) - vdd_final), max(abs(v(xtr4.x1.q) - vdd_final), abs(v(xtr4.x1.qb))))
+let miss1 = max(tert1, trap1)
+let miss2 = max(tert2, trap2)
+let miss3 = max(tert3, trap3)
+let miss4 = max(tert4, trap4)
 
 * Measure the error beyond 10% of VDDH about the commanded rails
 * The error is forced positive until the supplies are up and negative in the last

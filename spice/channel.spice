@@ -2,7 +2,7 @@
 
 .subckt channel clk_p clk_n
 + en_t0 en_t1 en_t2 en_t3 en_t4 en_t5 en_t6 en_t7 en_t8 en_t9 en_t10 en_t11 en_t12 en_t13 en_t14
-+ en_b0 en_b1 en_b2 en_b3 band_sel d_p d_n t_p t_n vddh vddl vss
++ en_b0 en_b1 en_b2 en_b3 band_sel d_p d_n t_p t_n n_p n_n vddh vddl vss
 
 * Clock tapers
 Xclk_p clk_p ck_p vddl vss clock_driver
@@ -84,4 +84,7 @@ Xcq_b3 en_b3 vcas cap_cmim w=5.77u l=5.77u m=1
 
 * Band switch
 Xtert t_p t_n band_sel vddh vddl vss tertiary_switch
+
+* Trap switch
+Xtrap n_p n_n band_sel vddh vddl vss trap_switch
 .ends channel

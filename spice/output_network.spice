@@ -1,6 +1,6 @@
 * Brovane output network
 
-.subckt output_network d_p d_n vddh out t_p t_n vss fc=2.2e9
+.subckt output_network d_p d_n vddh out t_p t_n n_p n_n vss fc=2.2e9
 
 * set the winding values
 * Every winding has Q = 12 at fc, so a bench that sweeps frequency must set fc at each point.
@@ -10,6 +10,8 @@
 .param ls = 2.27n
 * whole tertiary 2.27 nH, Lt/Ls 1.0
 .param lt = 1.03n
+* trap inductor, a half
+.param ltrap = 0.515n
 
 * set the couplings
 * Each figure below is the coupling between whole windings, and the expression gives the half-winding value.
@@ -41,6 +43,12 @@ Lt1 t_p t1 {lt}
 Rt1 t1 vss {6.283185307*fc*lt*(1 + ktt)/q}
 Lt2 vss t2 {lt}
 Rt2 t2 t_n {6.283185307*fc*lt*(1 + ktt)/q}
+
+* run the trap inductors from the drains to the trap switch
+Ln1 d_p n1 {ltrap}
+Rn1 n1 n_p {6.283185307*fc*ltrap/q}
+Ln2 d_n n2 {ltrap}
+Rn2 n2 n_n {6.283185307*fc*ltrap/q}
 
 * couple the windings, dots on the first node of each inductor
 * Both halves of one winding couple equally to every other winding, so an even-mode drain current links nothing.

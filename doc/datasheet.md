@@ -11,9 +11,10 @@ The macro is delivered with an amplitude encoder in SystemVerilog, a real-number
 | clk_p, clk_n | in | VDDL | Phase-modulated carrier, differential, from a 50-ohm source |
 | en_t0 to en_t14 | in | VDDL | Thermometer enables of the MSB cells, from the encoder |
 | en_b0 to en_b3 | in | VDDL | Binary enables of the LSB cells (1, 2, 4 and 8 LSB), from the encoder |
-| band_sel | in | VDDL | 1 closes the tertiary switch (low band), 0 opens it (high band) |
+| band_sel | in | VDDL | 1 closes the tertiary and trap switches (low band), 0 opens them (high band) |
 | d_p, d_n | inout | VDDH | Drains, to the primary ends |
 | t_p, t_n | inout | | Tertiary winding ends |
+| n_p, n_n | inout | VDDH | Trap ends, each to its drain through a trap inductor (Ln) outside the core |
 | vddh | supply | | Primary centre tap, cascode bias and level shifter |
 | vddl | supply | | Clock tapers, cell drivers and level-shifter input |
 | vss | ground | | Sources and substrate |
