@@ -308,7 +308,7 @@ def write_stress_decks():
     for name, (title, about, runs, extra) in decks.items():
         figures = '  echo "ivddh_ma = $stoppedma"' if extra else ""
         text = (template.replace("@TITLE@", title).replace("@ABOUT@", about)
-                .replace("@RUNS@", deck_runs(runs)).replace("@SWITCHES@", "xtert")
+                .replace("@RUNS@", deck_runs(runs)).replace("@SWITCHES@", "xtert xtrap")
                 .replace("@EXTRA@", extra.rstrip("\n")).replace("@FIGURES@\n", figures + "\n" if figures else ""))
         (HERE / f"{name}.sp").write_text(text)
 

@@ -1,0 +1,31 @@
+# Solver and tolerance of the benches
+
+This ngspice build solves with SPARSE unless a deck asks for KLU, so `benches/fixture.spice`, `benches/startup.sp` and `benches/tertiary_switch_dc.sp` (and every deck that includes the fixture) set `.options klu`. The stress bench at ff_hot and -40 C read 3.91211 V with KLU at reltol 1e-4, the figure of the SPARSE run in the CI run of fe2c4ae to the digits printed. The AC deck `network_ac` keeps the default solver.
+
+A bench's tolerance is loosened from 1e-4 to 1e-3 only where every figure it prints moves by less than its resolution (0.02 dB, 0.1 point of efficiency, 0.01 LSB, 5 mV). Each bench was run once at reltol 1e-3 with KLU, on the network and cells of commit ab12e16 (before the trap), and compared with the same bench at 1e-4: the CI run of fe2c4ae for the channel and dnl (SPARSE, whose waveforms equal KLU's within 1e-10) and runs with KLU for the stress and band benches. The machine was shared with other simulations during these runs, so their CPU seconds are higher than on a quiet machine.
+
+| Bench, corner | Figure | reltol 1e-4 | reltol 1e-3 | Moved | Loosened |
+|---|---|---|---|---|---|
+| channel, tt | pout_dbm | 20.44 | 20.4399 | under 0.005 dB | yes |
+| | de_pct | 39.27 | 39.2453 | 0.025 point | |
+| | code0_dbc | -65.58 | -65.575 | 0.005 dB | |
+| | step_ratio_min | 0.4368 | 0.4377 | 0.001 | |
+| | de128_pct | 24.05 | 24.02 | 0.03 point | |
+| | vcas_step_mv | -16.9 | -16.92 | 0.02 mV | |
+| | model_error_db | 0.04056 | 0.04039 | 0.0002 dB | |
+| | cpu_s | 940 | 485 | | |
+| channel, ss_hot | pout_dbm | 16.67 | 16.6666 | under 0.005 dB | |
+| | de_pct | 29.87 | 29.8639 | 0.006 point | |
+| | code0_dbc | -65.18 | -65.1842 | 0.004 dB | |
+| | step_ratio_min | 0.8322 | 0.8323 | 0.0001 | |
+| | cpu_s | 523 | 447 | | |
+| dnl, ss_cold, seed 1 | dnl_max_lsb | 0.1923 | 0.192578 | 0.0003 LSB | yes |
+| dnl, ss_cold, seed 2 | dnl_max_lsb | 0.2044 | 0.204494 | 0.0001 LSB | |
+| | cpu_s | 1231, 1293 | 1007, 1004 | | |
+| stress, ff_hot, -40 C | hv_max_v | 3.91211 | 3.90673 | 5.4 mV | no |
+| | lv_max_v | 1.29930 | 1.29603 | 3.3 mV | |
+| stress, ff_hot, 85 C | hv_max_v | 3.55281 | 3.55085 | 2.0 mV | |
+| | lv_max_v | 1.29337 | 1.29234 | 1.0 mV | |
+| | cpu_s | 1271, 1138 | 726, 696 | | |
+
+The stress bench keeps reltol 1e-4, because its hv peak at -40 C moved by 5.4 mV. The misuse and stopped-carrier decks come from the same template and keep it too. The startup bench takes under a minute a run and keeps 1e-4. The reference deck that CI times keeps 1e-4, so that the CPU budget is read against a fixed deck.
