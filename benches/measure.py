@@ -502,6 +502,8 @@ def channel_figures(measurements, load_ohm):
         "pvddl_mw": 1e3 * best.vddl_w,
         "code0_dbc": db_ratio(power_w(zero.phasor, load_ohm), best_power, "channel code0_dbc"),
         "de128_pct": 100.0 * power_w(middle.phasor, load_ohm) / middle.vddh_w,
+        "total_eff_pct": 100.0 * best_power / (best.vddh_w + best.vddl_w),
+        "total_eff128_pct": 100.0 * power_w(middle.phasor, load_ohm) / (middle.vddh_w + middle.vddl_w),
         "step_ratio_min": float(step_ratios([m.phasor for m in stairs]).min()),
     }
 

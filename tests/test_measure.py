@@ -281,6 +281,9 @@ def test_channel_code128_efficiency_and_curve():
     figures = measure.channel_figures(measurements, LOAD)
     middle = phasors[8]
     assert abs(figures["de128_pct"] - 100 * abs(middle) ** 2 / (2 * LOAD) / 0.05) < 1e-9
+    assert abs(figures["total_eff128_pct"] - 100 * abs(middle) ** 2 / (2 * LOAD) / (0.05 + 0.012)) < 1e-9
+    full = phasors[-1]
+    assert abs(figures["total_eff_pct"] - 100 * abs(full) ** 2 / (2 * LOAD) / (0.2 + 0.012)) < 1e-9
     for code, phasor in zip(measure.STAIRCASE_CODES, phasors):
         assert abs(figures[f"pout_{code}_dbm"] - dbm_of(abs(phasor))) < 1e-9
 
