@@ -7,6 +7,11 @@ Brovane band, full code at the six band points
 .param fc=2.2e9 bsel=1 code_a=255 code_b=255 tstep=1n tchange=1
 .param tstop={14/fc}
 .include benches/fixture.spice
+* Loosen the tolerance
+* At reltol 1e-3 the ripple moved by 0.004 dB and every point by 0.006 dB or
+* less at tt (doc/notes/solver-tolerance.md).
+.options reltol=1e-3
+
 .include benches/stimulus/step.inc
 
 .tran 1p {tstop} 0 4p

@@ -2,7 +2,7 @@
 
 This ngspice build solves with SPARSE unless a deck asks for KLU, so `benches/fixture.spice`, `benches/startup.sp` and `benches/tertiary_switch_dc.sp` (and every deck that includes the fixture) set `.options klu`. The stress bench at ff_hot and -40 C read 3.91211 V with KLU at reltol 1e-4, the figure of the SPARSE run in the CI run of fe2c4ae to the digits printed. The AC deck `network_ac` keeps the default solver.
 
-A bench's tolerance is loosened from 1e-4 to 1e-3 only where every figure it prints moves by less than its resolution (0.02 dB, 0.1 point of efficiency, 0.01 LSB, 5 mV). Each bench was run once at reltol 1e-3 with KLU, on the network and cells of commit ab12e16 (before the trap), and compared with the same bench at 1e-4: the CI run of fe2c4ae for the channel and dnl (SPARSE, whose waveforms equal KLU's within 1e-10) and runs with KLU for the stress and band benches. The machine was shared with other simulations during these runs, so their CPU seconds are higher than on a quiet machine.
+A bench's tolerance is loosened from 1e-4 to 1e-3 only where every figure it prints moves by less than its resolution (0.02 dB, 0.1 point of efficiency, 0.01 LSB, 5 mV). Each bench was run once at reltol 1e-3 with KLU, on the network and cells of commit ab12e16 (before the trap), and compared with the same bench at 1e-4: the CI run of fe2c4ae for the channel and dnl (SPARSE, whose waveforms equal KLU's within 1e-10) and runs with KLU for the stress and band benches. The band bench then ran both states at seven carriers, and its row took the better state at each point. The machine was shared with other simulations during these runs, so their CPU seconds are higher than on a quiet machine.
 
 | Bench, corner | Figure | reltol 1e-4 | reltol 1e-3 | Moved | Loosened |
 |---|---|---|---|---|---|
@@ -22,6 +22,11 @@ A bench's tolerance is loosened from 1e-4 to 1e-3 only where every figure it pri
 | dnl, ss_cold, seed 1 | dnl_max_lsb | 0.1923 | 0.192578 | 0.0003 LSB | yes |
 | dnl, ss_cold, seed 2 | dnl_max_lsb | 0.2044 | 0.204494 | 0.0001 LSB | |
 | | cpu_s | 1231, 1293 | 1007, 1004 | | |
+| band, tt | ripple_db | 1.36823 | 1.37265 | 0.004 dB | yes |
+| | best_1700_dbm | 19.4436 | 19.4440 | under 0.001 dB | |
+| | best_2100_dbm | 20.4537 | 20.4520 | 0.002 dB | |
+| | best_2700_dbm | 19.0854 | 19.0794 | 0.006 dB | |
+| | cpu_s | 1220 | 733 | | |
 | stress, ff_hot, -40 C | hv_max_v | 3.91211 | 3.90673 | 5.4 mV | no |
 | | lv_max_v | 1.29930 | 1.29603 | 3.3 mV | |
 | stress, ff_hot, 85 C | hv_max_v | 3.55281 | 3.55085 | 2.0 mV | |
