@@ -1,7 +1,7 @@
 Brovane channel, code staircase at 2.2 GHz
 * Codes 0, 1, 2, 4, 8, 16, 32, ..., 240, 255 in the state that the band table
-* gives 2.2 GHz, a step from code 0 to 255, then the encoder's band change and
-* 255 in the other state. benches/channel.py fills in the paths of the
+* gives 2.2 GHz, then a step from code 0 to 255. The other state is printed by
+* the band bench beside the crossover. benches/channel.py fills in the paths of the
 * corner's header, the netlist and the run folder, runs this deck from the
 * project's root, and reads the windows of benches/stimulus/channel.json.
 

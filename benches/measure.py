@@ -507,13 +507,6 @@ def channel_figures(measurements, load_ohm):
         "step_ratio_min": float(step_ratios([m.phasor for m in stairs]).min()),
     }
 
-    # Add the other state, for information
-    for other in (m for m in full if not m.window.serving):
-        if other.vddh_w <= 0.0:
-            raise MeasureError(f"channel: VDDH power of window {other.window.name} is not positive")
-        figures["pout_other_dbm"] = dbm(power_w(other.phasor, load_ohm))
-        figures["de_other_pct"] = 100.0 * power_w(other.phasor, load_ohm) / other.vddh_w
-
     # Add output curve
     curve = sorted((m for m in measurements if m.window.state == state), key=lambda m: m.window.code)
     for measurement in curve:

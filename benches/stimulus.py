@@ -135,15 +135,6 @@ def dnl_schedule():
              MEASURE_CYCLES) for code in codes]
 
 
-def band_change(edges, time, state):
-    """Append the encoder's band change to the other state, then full code; return the code's return time."""
-    edges.append((time, pin_levels(0, state)))
-    edges.append((time + BAND_SEL_DELAY_PERIODS * CODE_PERIOD_S, pin_levels(0, 1 - state)))
-    back = time + BAND_HOLD_PERIODS * CODE_PERIOD_S
-    edges.append((back, pin_levels(255, 1 - state)))
-    return back
-
-
 def vcas_step(edges, time, state):
     """Append code 0 then 255 after time; return the step's record and the new stop."""
     period = 1.0 / CARRIER_HZ
@@ -156,7 +147,7 @@ def vcas_step(edges, time, state):
     return record, stop
 
 
-def write_stepped(name, steps, title, step_tail=False, other_tail=False):
+def write_stepped(name, steps, title, step_tail=False):
     edges, windows, stop = stepped(steps, CARRIER_HZ, START_CYCLES)
     state = steps[-1][1]
     schedule = {"bench": name, "load_ohm": LOAD_OHM, "windows": windows}
@@ -165,14 +156,6 @@ def write_stepped(name, steps, title, step_tail=False, other_tail=False):
         record["file"] = f"{name}.dat"
         schedule["vcas_step"] = record
 
-    # Reach full code in the other state through the encoder's band change
-    if other_tail:
-        back = band_change(edges, stop, state)
-        start = back + STATE_SETTLE_CYCLES / CARRIER_HZ
-        windows.append({"code": 255, "state": 1 - state, "carrier_hz": CARRIER_HZ,
-                        "start_s": start, "cycles": MEASURE_CYCLES,
-                        "serving": 1 - state == table_state(CARRIER_HZ)})
-        stop = start + MEASURE_CYCLES / CARRIER_HZ
     for window in windows:
         window["name"] = f"c{window['code']}_s{window['state']}"
         window["file"] = f"{name}.dat"
@@ -317,9 +300,8 @@ def main():
     OUT.mkdir(exist_ok=True)
     print("writing channel schedule")
     write_stepped("channel", channel_schedule(),
-                  "Channel staircase at 2.2 GHz in the band table's state, a step from code 0 "
-                  "to 255, then full code in the other state after the encoder's band change",
-                  step_tail=True, other_tail=True)
+                  "Channel staircase at 2.2 GHz in the band table's state, then a step from "
+                  "code 0 to 255", step_tail=True)
     print("writing dnl schedule")
     write_stepped("dnl", dnl_schedule(), "Carry codes 16m-1 and 16m at 2.2 GHz")
     print("writing band schedule")

@@ -252,8 +252,6 @@ def test_channel_takes_the_table_state(other_gain):
     assert abs(figures["pvddl_mw"] - 12.0) < 1e-9
     zero_power = abs(phasors[0]) ** 2 / (2 * LOAD)
     assert abs(figures["code0_dbc"] - 10 * math.log10(zero_power / full_power)) < 1e-9
-    assert abs(figures["pout_other_dbm"] - dbm_of(abs(other_full))) < 1e-9
-    assert abs(figures["de_other_pct"] - 100 * abs(other_full) ** 2 / (2 * LOAD) / 0.4) < 1e-9
 
 
 def test_channel_refuses_a_staircase_outside_the_table_state():
@@ -294,7 +292,7 @@ def test_channel_needs_every_code():
     with pytest.raises(measure.MeasureError, match="code 128"):
         measure.channel_figures(without_128, LOAD)
     without_other = [m for m in measurements if m.window.state == 1]
-    assert "pout_other_dbm" not in measure.channel_figures(without_other, LOAD)
+    assert "pout_dbm" in measure.channel_figures(without_other, LOAD)
     without_full = [m for m in measurements if m.window.code != 255 or m.window.state == 0]
     with pytest.raises(measure.MeasureError, match="no window in the band table's state at code 255"):
         measure.channel_figures(without_full, LOAD)
