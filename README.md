@@ -15,7 +15,8 @@ Every row of the specification is met in the CI run under Results except two, wh
  en_t[14:0], en_b[3:0] --> 38 x cell_driver --> cell_array --d_p/d_n--| primary    |
                                                    ^  (2 x 19 cells)  | secondary  +-- Co -- out -- 50R
                                     cascode_bias --+ vcas             | tertiary   +-- t_p/t_n -- tertiary_switch <-- band_sel
-                                                                      +------------+   (Ct, hv switch, level_shifter)
+                                                                      | Ln (trap)  +-- n_p/n_n -- trap_switch <-- band_sel
+                                                                      +------------+   (Ct or Cn, hv switch, level_shifter)
                                                                       output_network
 ```
 
@@ -116,23 +117,25 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 
 | Path | Contents |
 |---|---|
-| `cells/` | Leaf cells as xschem schematics: clock_driver, cell_driver, unit_cell, cascode_bias, level_shifter, tertiary_switch |
+| `cells/` | Leaf cells as xschem schematics: clock_driver, cell_driver, unit_cell, cascode_bias, level_shifter, tertiary_switch, trap_switch |
 | `spice/cell_array.spice` | 2 x 19 cells. An MSB cell is four unit_cell instances of four fingers on each half, LSB cells have 8, 4, 2 and 1 fingers with dummy gate loads of 11, 16, 18 and 18 fingers, which match an MSB driver's load |
-| `spice/channel.spice` | The macro: clock tapers, 38 cell drivers, the array, the cascode bias and the tertiary switch |
+| `spice/channel.spice` | The macro: clock tapers, 38 cell drivers, the array, the cascode bias, the tertiary switch and the trap switch |
 | `spice/output_network.spice` | Coupled-coil transformer with Q = 12 on every winding at the carrier, Cd, Co and the centre-tap decoupling |
-| `layout/` | Magic Tcl scripts of the cell array and the tertiary switch (`make layout` writes build/layout/), with every size on the first lines |
+| `layout/` | Magic Tcl scripts of the cell array, the tertiary switch and the trap switch (`make layout` writes build/layout/), with every size on the first lines |
 | `benches/` | ngspice decks (channel, dnl, band, stress, startup, network_ac, load_line and the two blocks' own), the common fixture, `stimulus.py` and its generated schedules, `measure.py` |
 | `model/` | The real-number model `brovane_model.sv`, its code sweep `codes_tb.sv`, the 256-QAM EVM script `evm.py` and the typical table `tables/tt.table` (written by the channel bench at tt and copied by `make model-table`) |
 | `rtl/` | The amplitude encoder, its self-checking bench around the model, its reset test and `run_encoder_bench.py` |
 | `flow/` | The encoder's stock OpenROAD flow: `config.mk`, the SDC, its Tcl hooks and `run_flow.py`, which routes the encoder and times it at the slow and fast Liberty corners with a 5% derate |
 | `tools/` | `network_search.py` (network values by AC nodal analysis), `merge_fingers.py` (merges the extracted array's fingers), `layout_png.py` (layout pictures), `dnl_yield.py` (the yield table of `make yield`), `datasheet_plots.py` (the datasheet curves) |
 | `tests/` | Tests of the measurement and the finger merge, and the planted faults in `tests/faults/` |
-| `signoff/` | `brovane.toml`, the locked `brovane.limits.toml`, `cell_array.toml`, `tertiary_switch.toml` and `pending` |
+| `signoff/` | `brovane.toml`, the locked `brovane.limits.toml`, `cell_array.toml`, `tertiary_switch.toml`, `trap_switch.toml` and `pending` |
 | `doc/` | `datasheet.md` with its curves, `yield.csv`, `load_line.md`, `design_review.rst`, the layout pictures and `notes/`, one note for each design failure met, with its cause and fix |
 
 ![Cell array](doc/cell_array.png)
 
 ![Tertiary switch](doc/tertiary_switch.png)
+
+![Trap switch](doc/trap_switch.png)
 
 ## Benches
 
@@ -144,7 +147,7 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 | dnl | Codes 0, 15, 16, 31, ..., 239, 240, 8 settling cycles for 16m-1 and 6 for the carry 16m, 2 measured cycles each | dnl_max_lsb, dnl_worst_code, dnl_CODE_lsb, vcas_pair_mv |
 | band | Full code at 1.7, 1.9, 2.1, 2.2, 2.3, 2.5 and 2.7 GHz in both states, 10 settling and 2 measured cycles | ripple_db, p_MHZ_sSTATE_dbm, de_MHZ_sSTATE_pct, best_MHZ_dbm |
 | stress | Full code at 1.7, 2.2 and 2.7 GHz in both states, code 128, a step from code 0 to 255 at cycle 6, 17 cycles a run; every sg13_hv and sg13_lv device of the channel, each between its own terminals | hv_max_v, lv_max_v, switch_lv_max_v, driver_lv_max_v, taper_lv_max_v |
-| startup | Level shifter, cascode bias and tertiary switch from power-up in both supply orders and both band_sel values, 600 ns; the switch gate and both latch nodes must settle at their rails | settle_ns |
+| startup | Cascode bias, tertiary switch and trap switch, each switch with its own level shifter, from power-up in both supply orders and both band_sel values, 600 ns; every switch gate and both latch nodes of its shifter must settle at their rails | settle_ns |
 | network_ac | AC design record of the output network at the seven band points, fundamental and third harmonic | rdiff, phase, Z at f and 3f, delivered power for a Thevenin and a current drive, efficiency, ripple_db, z3_ratio_max |
 | load_line | DC sweep of one unit finger's drain | finger_ron_ohm, finger_i1v_ma, knee_v, knee_ma, vcas_v, gate_v |
 

@@ -15,6 +15,6 @@ The gate held its rail within 0.04 mV of ripple, and the same run with the gate 
 
 ## Fix
 
-The switch is 440 um, 22 fingers of 20 um. At ss_hot and 40 mA the switch alone reads 8.47 ohm at 400 um and 7.60 ohm at 440 um. The wider switch leaves about 1.8 ohm for the strap resistance, which the capacitance-only extraction does not include. The closed series resistance of the schematic now reads 4.77 to 7.67 ohm over the four corners of the switch's own configuration.
+The switch is 440 um, 22 fingers of 20 um. At ss_hot and 40 mA the switch alone reads 8.47 ohm at 400 um and 7.60 ohm at 440 um. The wider switch leaves about 1.8 ohm for the strap resistance, which the capacitance-only extraction does not include. The closed series resistance now reads 4.77 to 7.67 ohm on the schematic and 4.73 to 7.59 ohm on the drawn switch's extraction over the four corners of its own configuration, worst at ss_hot.
 
 The wider switch adds about 0.08 pF of off capacitance to each node, so the node capacitors are 0.85 pF instead of 0.92 pF. An AC run of the open switch at tt then gives the differential series capacitance of the first design within 0.3% at 6.6 GHz (0.2714 pF against 0.2707 pF), so the open trap's zero moves by about 0.1%. The gate is 0.66 pF, which the shifter's out buffer, sized for the 1.2 pF gate of the tertiary switch, still charges well within the start-up limit.
