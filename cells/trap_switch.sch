@@ -26,7 +26,7 @@ N 120 -220 140 -220 {lab=vss}
 C {lab_pin.sym} 140 -220 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {band_sel = 1 closes the switch (Cn alone, low band)} -120 -60 0 0 0.2 0.2 {}
 T {The tertiary switch's shifter. Its buffers were sized for
-a 1.2 pF gate and 9 pF of bias nodes, and see 0.3 pF and
+a 1.2 pF gate and 9 pF of bias nodes, and see 0.66 pF and
 about 4.5 pF here, so they are kept rather than shrunk.} -120 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -440 0 0 {name=CA model=cap_cmim w='sqrt(cn/1.5e-3)' l='sqrt(cn/1.5e-3)' m=1 spiceprefix=X}
 N 600 -470 600 -490 {lab=n_p}

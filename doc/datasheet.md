@@ -42,7 +42,7 @@ Every enable comes straight from a flip-flop, so the cell drivers never see a de
 | Code rate | | 250 | | MHz |
 | Load | | 50 | | ohm |
 
-Use band_sel = 1 from 1.7 to 2.3 GHz and band_sel = 0 from 2.1 to 2.7 GHz. The level shifter of the tertiary switch is a latch, and it reaches its commanded state within 100 ns of both supplies being up, in either order.
+Use band_sel = 1 from 1.7 to 2.3 GHz and band_sel = 0 from 2.1 to 2.7 GHz. The level shifters of the tertiary and trap switches are latches, and each reaches its commanded state within 100 ns of both supplies being up, in either order.
 
 ## Using the macro
 
