@@ -35,7 +35,7 @@ Bquad quadrature 0 v=v(np, nn) * sin({w_rf} * (time - {t_drive}))
 
 .control
 set num_threads=1
-save v(in_phase) v(quadrature) v(xdut.g) v(xdut.a) v(xdut.b)
+save v(in_phase) v(quadrature) v(xdut.g)
 run
 echo "trap_switch_dc: averaging from $&t_from to $&t_to s"
 
