@@ -163,8 +163,9 @@ def run_evm(folder, codes):
 
 
 def netlist_view(text):
-    """extracted when signoff supplied both drawn blocks from their layouts."""
-    drawn = [re.search(rf"^\* {cell}, extracted\b", text, re.MULTILINE) for cell in ("cell_array", "tertiary_switch")]
+    """extracted when signoff supplied every drawn block from its layout."""
+    drawn = [re.search(rf"^\* {cell}, extracted\b", text, re.MULTILINE)
+             for cell in ("cell_array", "tertiary_switch", "trap_switch")]
     return "extracted" if all(drawn) else "schematic"
 
 

@@ -119,10 +119,13 @@ def test_garbled_model_output_fails(tmp_path):
 
 # Netlist view
 
-def test_view_needs_both_blocks_extracted():
-    both = "* cell_array, extracted by the project\n* tertiary_switch, extracted by Magic\n"
+def test_view_needs_every_drawn_block_extracted():
+    every = ("* cell_array, extracted by the project\n* tertiary_switch, extracted by Magic\n"
+             "* trap_switch, extracted by Magic\n")
+    two = "* cell_array, extracted by the project\n* tertiary_switch, extracted by Magic\n* trap_switch\n"
     one = "* cell_array, extracted by the project\n* tertiary_switch\n"
-    assert channel.netlist_view(both) == "extracted"
+    assert channel.netlist_view(every) == "extracted"
+    assert channel.netlist_view(two) == "schematic"
     assert channel.netlist_view(one) == "schematic"
 
 
