@@ -228,17 +228,21 @@ def write_band():
     print(f"band runs: carriers ( {carriers} ) states ( {states} )")
 
 
-# Stress runs: carrier, band_sel, code after the step, band change, clock stopped
+# Stress runs: carrier, code after the step, band change, carrier cycles
 # The full-code carriers are the band edges, 2.2 GHz, the last carrier of each state
 # beside the crossover and the worst harmonic carrier of each state that the
-# network's AC bench prints. The band change leaves the low-band state at the crossover.
+# network's AC bench prints. The band change leaves the low-band state at its last
+# carrier. PEAK_NOTE
 FIRST_HIGH_BAND_HZ = LOW_BAND_TOP_HZ + 10e6
 WORST_HARMONIC_HZ = {1: 1.9e9, 0: 2.5e9}
+FULL_CYCLES = 14
+HALF_CODE_CYCLES = 17
+CHANGE_CYCLES = 20
 STRESS_RUNS = [
-    (1.7e9, 255, 0), (2.2e9, 255, 0), (2.7e9, 255, 0),
-    (LOW_BAND_TOP_HZ, 255, 0), (FIRST_HIGH_BAND_HZ, 255, 0),
-    (WORST_HARMONIC_HZ[1], 255, 0), (WORST_HARMONIC_HZ[0], 255, 0),
-    (2.2e9, 128, 0), (LOW_BAND_TOP_HZ, 255, 1),
+    (1.7e9, 255, 0, FULL_CYCLES), (2.2e9, 255, 0, FULL_CYCLES), (2.7e9, 255, 0, FULL_CYCLES),
+    (LOW_BAND_TOP_HZ, 255, 1, CHANGE_CYCLES), (FIRST_HIGH_BAND_HZ, 255, 0, FULL_CYCLES),
+    (WORST_HARMONIC_HZ[1], 255, 0, FULL_CYCLES), (WORST_HARMONIC_HZ[0], 255, 0, FULL_CYCLES),
+    (2.2e9, 128, 0, HALF_CODE_CYCLES),
 ]
 
 STOPPED_EXTRA = """
@@ -260,9 +264,9 @@ STOPPED_EXTRA = """
 
 
 def deck_runs(runs):
-    """Control-language lists of (carrier, state, code, change, stop) runs."""
+    """Control-language lists of (carrier, state, code, change, stop, cycles) runs."""
     columns = list(zip(*runs))
-    names = ("carriers", "states", "codes", "changes", "stops")
+    names = ("carriers", "states", "codes", "changes", "stops", "cycles")
     lines = []
     for name, column in zip(names, columns):
         values = " ".join(f"{value:.3e}" if name == "carriers" else str(value) for value in column)
@@ -274,9 +278,11 @@ def deck_runs(runs):
 def write_stress_decks():
     """The stress, misuse and stopped-carrier decks, from one template."""
     template = (HERE / "stress.tmpl").read_text()
-    stress = [(carrier, table_state(carrier), code, change, 0) for carrier, code, change in STRESS_RUNS]
-    misuse = [(1.7e9, 1 - table_state(1.7e9), 255, 0, 0), (2.7e9, 1 - table_state(2.7e9), 255, 0, 0)]
-    stopped = [(1.7e9, table_state(1.7e9), 255, 0, 1)]
+    stress = [(carrier, table_state(carrier), code, change, 0, cycles)
+              for carrier, code, change, cycles in STRESS_RUNS]
+    misuse = [(1.7e9, 1 - table_state(1.7e9), 255, 0, 0, FULL_CYCLES),
+              (2.7e9, 1 - table_state(2.7e9), 255, 0, 0, FULL_CYCLES)]
+    stopped = [(1.7e9, table_state(1.7e9), 255, 0, 1, HALF_CODE_CYCLES)]
     decks = {
         "stress": ("Brovane device stress in the band table's state",
                    "* Full code at every carrier of the stress table, code 128 and a band change.",

@@ -104,6 +104,18 @@ N 1140 90 1140 110 {lab=vss}
 C {lab_pin.sym} 1140 110 0 1 {name=l28 sig_type=std_logic lab=vss}
 N 1140 60 1140 90 {lab=vss}
 T {holds a disabled output low} 1270 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 880 -400 860 -400 {lab=en_n}
+C {lab_pin.sym} 860 -400 0 0 {name=l42 sig_type=std_logic lab=en_n}
+N 920 -430 920 -450 {lab=gated}
+C {lab_pin.sym} 920 -450 0 1 {name=l43 sig_type=std_logic lab=gated}
+N 920 -370 920 -350 {lab=vss}
+C {lab_pin.sym} 920 -350 0 1 {name=l44 sig_type=std_logic lab=vss}
+N 920 -400 920 -370 {lab=vss}
+T {discharges the stack node of a disabled driver: when en_n
+rises, the channel charge of the 160u header lifted the
+floating node 0.16 V above the rail, 1.41 V across MP3 at
+ff and -40 C; 2u is small against the header} 750 -520 0 0 0.2 0.2 {}
 C {capa.sym} 1140 220 0 0 {name=Cw_out m=1 value=20f}
 N 1140 190 1140 170 {lab=out}
 C {lab_pin.sym} 1140 170 0 1 {name=l29 sig_type=std_logic lab=out}
