@@ -232,7 +232,10 @@ def write_band():
 # The full-code carriers are the band edges, 2.2 GHz, the last carrier of each state
 # beside the crossover and the worst harmonic carrier of each state that the
 # network's AC bench prints. The band change leaves the low-band state at its last
-# carrier. PEAK_NOTE
+# carrier. At ff_hot and -40 C the cascode, trap and tertiary peaks of 20-cycle runs
+# at 1.7 and 2.7 GHz all fell in the first two cycles after the step, and cycles 14
+# to 19 read 0.01 to 0.14 V lower, so 11 cycles at the code follow it. A disabled
+# switch drain settles more slowly, so code 128 keeps 14.
 FIRST_HIGH_BAND_HZ = LOW_BAND_TOP_HZ + 10e6
 WORST_HARMONIC_HZ = {1: 1.9e9, 0: 2.5e9}
 FULL_CYCLES = 14
