@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Search of the output network's values by AC nodal analysis
 
+import argparse
 import re
 import sys
 import time
@@ -11,21 +12,28 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 NETWORK = ROOT / "spice" / "output_network.spice"
 BENCH = ROOT / "benches" / "network_ac.sp"
+TRAP_SYMBOL = ROOT / "cells" / "trap_switch.sym"
+TERTIARY_SYMBOL = ROOT / "cells" / "tertiary_switch.sym"
 
-FREQUENCIES = np.array([1.7e9, 1.9e9, 2.1e9, 2.2e9, 2.3e9, 2.5e9, 2.7e9])
-CARRIER = 3
-BAND = [0, 1, 2, 4, 5, 6]
-LOW_BAND = [0, 1, 2]
-HIGH_BAND = [4, 5, 6]
+# carriers, 10 MHz apart, and the band points among them
+# A parallel pole at 5f or 7f is about 0.2 GHz wide there, so it can sit between two band points.
+GRID_MHZ = np.arange(1700, 2701, 10)
+GRID = GRID_MHZ * 1e6
+BAND_MHZ = (1700, 1900, 2100, 2300, 2500, 2700)
+POINTS_MHZ = (1700, 1900, 2100, 2200, 2300, 2500, 2700)
+BAND = [int(np.flatnonzero(GRID_MHZ == mhz)[0]) for mhz in BAND_MHZ]
+POINTS = [int(np.flatnonzero(GRID_MHZ == mhz)[0]) for mhz in POINTS_MHZ]
+CARRIER = int(np.flatnonzero(GRID_MHZ == 2200)[0])
+HARMONICS = (1, 3, 5, 7)
+CROSSOVERS_MHZ = (2200, 2300, 2400)
+
 Q = 12.0
 LOAD = 50.0
 SOURCE = np.pi * 1.6
 NORTON = 1e6
 
 # take the kit figures from the ngspice AC probes at tt, 2 V, switch width in um
-# Device capacitance is the mean of one half's drain at 2 V with its switch off (2.07 pF) and on
-# (2.55 pF), for 255 fingers of 19.6 um cascode in 4-finger units.
-DEVICE_CAP = 2.31e-12
+DEVICE_CAP = 1.55e-12
 SWITCH_RON_UM = 5.13 * 400
 SWITCH_CAP_ON_UM = 0.483e-12 / 400
 SWITCH_CAP_OFF_UM = 0.139e-12 / 400
@@ -35,8 +43,37 @@ MIM_AREA = 1.5e-15
 MIM_EDGE = 0.04e-15
 BIAS_RES = 1e3
 
-NODES = 7
-BRANCHES = [(0, -1), (-1, 1), (2, -1), (3, -1), (-1, 4)]
+# scale the harmonic estimate to the fast corner
+# The drains swing about 2.17 V about the centre tap there, and a switching half draws a square wave of
+# current, so harmonic n carries 1/n of the fundamental's current.
+VDDH_FAST = 2.2
+DRAIN_SWING = 2.17
+SAMPLES = 96
+
+# The two halves' currents also carry even harmonics, which return in common mode through the
+# centre tap. These fractions of the differential fundamental were read from a transient of the
+# channel at ff, -40 C and 2.7 GHz (drain voltage over the common-mode impedance).
+EVEN = (2, 4)
+EVEN_CURRENT = {2: 0.22, 4: 0.07}
+
+# The same transient carried about twice a square wave's third harmonic, because the drains
+# bottom there, so the estimate weighs 3f by 0.6 and the higher harmonics by 1/n.
+ODD_CURRENT = {1: 1.0, 3: 0.6, 5: 1 / 5, 7: 1 / 7}
+
+# budgets
+RIPPLE_DB = 0.7
+HARMONIC_RATIO = 0.3
+WEIGHTS_HARMONIC = {1: 1.0, 3: 1.0, 5: 3 / 5, 7: 3 / 7}
+EFFICIENCY = 0.70
+RDIFF = (38.0, 45.0)
+PHASE_DEG = 20.0
+SWITCH_OPEN_V = 3.4
+LEAD_DB = 0.1
+
+# nodes d_p d_n out t_p t_n, tertiary switch a b, n_p n_n, trap switch a b
+NODES = 11
+TERTIARY_A, TERTIARY_B, TRAP_A, TRAP_B = 5, 6, 9, 10
+BRANCHES = [(0, -1), (-1, 1), (2, -1), (3, -1), (-1, 4), (0, 7), (1, 8)]
 
 
 def coupling_matrix(p):
@@ -56,14 +93,19 @@ def coupling_matrix(p):
     return k
 
 
-def solve(p, harmonic=1):
-    # stamp both states and all frequencies at once (nodes d_p, d_n, out, t_p, t_n, a, b)
-    # The winding resistance stays at its value for Q at the fundamental, also at a harmonic.
-    carrier = 2 * np.pi * FREQUENCIES
-    omega = harmonic * carrier
+def solve(p, carriers=GRID, harmonics=HARMONICS, common=False):
+    """Node voltages for a unit drain current at each harmonic of each carrier, in both states.
+    The drive is differential (+1 into d_p, -1 into d_n), or +1 into each drain with `common`.
+    Returns the differential drain impedance and the node voltages, (state, harmonic, carrier)
+    and (state, harmonic, carrier, node)."""
+    # stamp both states, every harmonic and every carrier at once
+    # The winding resistance stays at its value for Q at the carrier, also at a harmonic.
+    carrier = 2 * np.pi * np.asarray(carriers, float)
+    harmonic = np.array(harmonics, float)
+    omega = harmonic[:, None] * carrier[None, :]
     jw = 1j * omega
     size = NODES + len(BRANCHES)
-    matrix = np.zeros((2, len(omega), size, size), complex)
+    matrix = np.zeros((2,) + omega.shape + (size, size), complex)
 
     def admittance(state, n1, n2, y):
         y = y + 0 * omega
@@ -75,10 +117,18 @@ def solve(p, harmonic=1):
         if n1 >= 0 and n2 >= 0:
             block[..., n1, n2] -= y
             block[..., n2, n1] -= y
-        matrix[state] = block
 
     def mim(state, n1, n2, cap):
         admittance(state, n1, n2, 1 / (MIM_RES + 1 / (jw * cap)))
+
+    def switch(a, b, width):
+        # closed in state 1 (band_sel 1), open in state 0, biased by rppd from both nodes
+        admittance(1, a, b, width / SWITCH_RON_UM)
+        admittance(0, a, b, jw * SWITCH_CAP_ACROSS_UM * width)
+        for node in (a, b):
+            admittance(1, node, -1, jw * SWITCH_CAP_ON_UM * width)
+            admittance(0, node, -1, jw * SWITCH_CAP_OFF_UM * width)
+            admittance(slice(None), node, -1, 1 / BIAS_RES)
 
     both = slice(None)
     for drain in (0, 1):
@@ -86,22 +136,29 @@ def solve(p, harmonic=1):
         mim(both, drain, -1, p["cd"])
     mim(both, 2, -1, p["co"])
     admittance(both, 2, -1, 1 / LOAD)
-    mim(both, 3, 5, p["ct"])
-    mim(both, 6, 4, p["ct"])
-    width = p["ws"]
-    admittance(1, 5, 6, width / SWITCH_RON_UM)
-    admittance(0, 5, 6, jw * SWITCH_CAP_ACROSS_UM * width)
-    for node in (5, 6):
-        admittance(1, node, -1, jw * SWITCH_CAP_ON_UM * width)
-        admittance(0, node, -1, jw * SWITCH_CAP_OFF_UM * width)
-        admittance(both, node, -1, 1 / BIAS_RES)
 
+    # tertiary switch
+    mim(both, 3, TERTIARY_A, p["ct"])
+    mim(both, TERTIARY_B, 4, p["ct"])
+    switch(TERTIARY_A, TERTIARY_B, p["ws"])
+
+    # trap switch
+    mim(both, 7, TRAP_A, p["cn"])
+    mim(both, TRAP_B, 8, p["cn"])
+    mim(both, TRAP_A, -1, p["cnode"])
+    mim(both, TRAP_B, -1, p["cnode"])
+    switch(TRAP_A, TRAP_B, p["wn"])
+
+    # windings and trap inductors
     inductance = np.array([p["lp"], p["lp"], p["ls"], p["lt"], p["lt"]])
-    mutual = coupling_matrix(p) * np.sqrt(np.outer(inductance, inductance))
+    mutual = np.zeros((7, 7))
+    mutual[:5, :5] = coupling_matrix(p) * np.sqrt(np.outer(inductance, inductance))
+    mutual[5, 5] = mutual[6, 6] = p["ln"]
     # each whole winding has Q, so a half carries its share of the winding's own inductance
-    whole = inductance * np.array([1 + p["kpp"], 1 + p["kpp"], 1, 1 + p["ktt"], 1 + p["ktt"]])
-    impedance = (np.diag(whole / Q)[None] * carrier[:, None, None]
-                 + jw[:, None, None] * mutual[None])
+    whole = np.concatenate([inductance * np.array([1 + p["kpp"], 1 + p["kpp"], 1, 1 + p["ktt"], 1 + p["ktt"]]),
+                            [p["ln"], p["ln"]]])
+    impedance = (np.diag(whole / Q)[None, None] * carrier[None, :, None, None]
+                 + jw[..., None, None] * mutual[None, None])
     for index, (n1, n2) in enumerate(BRANCHES):
         column = NODES + index
         if n1 >= 0:
@@ -112,109 +169,197 @@ def solve(p, harmonic=1):
             matrix[..., column, n2] -= 1
     matrix[..., NODES:, NODES:] -= impedance[None]
 
-    # drive a unit differential current into the drains
-    drive = np.zeros((2, len(omega), size, 1), complex)
+    # drive a unit current into the drains
+    drive = np.zeros(matrix.shape[:-1] + (1,), complex)
     drive[..., 0, 0] = 1
-    drive[..., 1, 0] = -1
+    drive[..., 1, 0] = 1 if common else -1
     x = np.linalg.solve(matrix, drive)[..., 0]
     return x[..., 0] - x[..., 1], x[..., :NODES]
 
 
-def figures(p, source=SOURCE):
-    zin, transfer = solve(p)
-    z3, _ = solve(p, 3)
-    points = np.arange(len(FREQUENCIES))
+def band_states(crossover_mhz, mhz=GRID_MHZ):
+    # state 1 (band_sel 1) serves every carrier up to the crossover
+    return (np.asarray(mhz) <= crossover_mhz).astype(int)
+
+
+def waveform_peaks(zin, nodes, common=None, vddh=VDDH_FAST, swing=DRAIN_SWING):
+    """Peak drain voltage and the peaks of both switches, each in both states, from a
+    square-wave drain current scaled so that each drain swings `swing` at the fundamental.
+    zin and nodes hold (state, harmonic, carrier) and (state, harmonic, carrier, node). The
+    common-mode node voltages at the even harmonics, (state, harmonic, carrier, node) for
+    EVEN, add at their worst phase when given."""
+    current = 2 * swing / np.abs(zin[:, 0])
+    phase = 2 * np.pi * np.arange(SAMPLES) / SAMPLES
+    rotation = np.exp(1j * np.multiply.outer(np.array(HARMONICS), phase))
+
+    def wave(phasor):
+        # sum the harmonics of a node phasor (state, harmonic, carrier) over one cycle
+        weighted = phasor * (current[:, None, :] * np.array([ODD_CURRENT[n] for n in HARMONICS])[None, :, None])
+        return np.real(np.einsum("shc,ht->sct", -1j * weighted, rotation))
+
+    def even(node):
+        # add the even harmonics at their worst phase
+        if common is None:
+            return 0.0
+        fractions = np.array([EVEN_CURRENT[n] for n in EVEN])[None, :, None]
+        return np.sum(np.abs(common[..., node]) * fractions, axis=1) * current
+
+    drain = vddh + wave(nodes[..., 0])
+    peaks = {"drain": drain.max(axis=-1) + even(0)}
+    for name, a, b in (("tertiary", TERTIARY_A, TERTIARY_B), ("trap", TRAP_A, TRAP_B)):
+        va = wave(nodes[..., a])
+        vb = wave(nodes[..., b])
+        across = np.abs(va - vb).max(axis=-1)
+        # an open switch has its gate at vss and its nodes at vddh, a closed one the reverse
+        to_gate = np.maximum(np.abs(vddh + va).max(axis=-1), np.abs(vddh + vb).max(axis=-1))
+        closed = np.maximum(np.abs(vddh - va).max(axis=-1), np.abs(vddh - vb).max(axis=-1))
+        to_gate[1] = closed[1]
+        peaks[name] = np.maximum(across, to_gate + even(a))
+    return peaks
+
+
+def analyse(p):
+    # solve once for every band table
+    zin, nodes = solve(p)
+    _, common = solve(p, harmonics=EVEN, common=True)
+    return dict(zin=zin, nodes=nodes, common=common, peaks=waveform_peaks(zin, nodes, common))
+
+
+def figures(p, crossover_mhz=None, source=SOURCE, solution=None):
+    if solution is None:
+        solution = analyse(p)
+    zin, nodes, peaks = solution["zin"], solution["nodes"], solution["peaks"]
+    z1 = zin[:, 0]
+    transfer = nodes[:, 0]
+    carriers = np.arange(len(GRID))
 
     # scale the unit-current solution to a Thevenin source of this resistance
-    current = 1 / (zin + source)
-    volts = transfer * current[..., None]
-    power_in = 0.5 * np.real(zin) * np.abs(current) ** 2
-    power_out = 0.5 * np.abs(volts[..., 2]) ** 2 / LOAD
+    current = 1 / (z1 + source)
+    power_in = 0.5 * np.real(z1) * np.abs(current) ** 2
+    power_out = 0.5 * np.abs(transfer[..., 2] * current) ** 2 / LOAD
     gain_db = 10 * np.log10(power_out * 8 * source)
     efficiency = power_out / power_in
 
     # deliver from a current drive, in dB against a lossless 35-ohm load
     current_db = 10 * np.log10(np.abs(transfer[..., 2]) ** 2 / LOAD / 35)
 
-    def best(gain):
-        state = (gain[1] >= gain[0]).astype(int)
-        return state, gain[state, points]
+    # weigh each harmonic's drain impedance against the fundamental's
+    ratios = {n: WEIGHTS_HARMONIC[n] * np.abs(zin[:, h]) / np.abs(z1)
+              for h, n in enumerate(HARMONICS) if n > 1}
 
-    state, best_gain = best(gain_db)
-    state[CARRIER] = 1
-    current_state, best_current = best(current_db)
-    ratio = np.abs(z3) / np.abs(zin)
-    scale = 2.8 / np.abs(transfer[..., 0] - transfer[..., 1])
+    if crossover_mhz is None:
+        crossover_mhz = p.get("crossover", 2300)
+    state = band_states(crossover_mhz)
+    other = 1 - state
+    serving = np.zeros((2, len(GRID)), bool)
+    serving[state, carriers] = True
+
+    def picked(values, which=state):
+        return values[which, carriers]
+
+    gain = picked(gain_db)
+    current_gain = picked(current_db)
+    lead = gain_db[1] - gain_db[0]
+    lead_current = current_db[1] - current_db[0]
     return dict(
-        zin=zin, z3=z3, ratio=ratio, gain_db=gain_db, current_db=current_db,
-        efficiency=efficiency, state=state, current_state=current_state,
-        ripple=np.ptp(best_gain[BAND]), ripple_current=np.ptp(best_current[BAND]),
-        best=best_gain, best_current=best_current,
-        efficiency_min=efficiency[state, points].min(),
-        ratio_max=ratio[:, BAND + [CARRIER]].max(),
-        switch_open=np.max(scale[0] * np.abs(transfer[0, :, 5] - transfer[0, :, 6])),
-        ct_closed=np.max(scale[1] * np.abs(transfer[1, :, 3] - transfer[1, :, 5])))
+        zin=z1, z=zin, ratios=ratios, gain_db=gain_db, current_db=current_db, efficiency=efficiency,
+        state=state, serving=serving, crossover=crossover_mhz,
+        ripple=np.ptp(gain[BAND]), ripple_current=np.ptp(current_gain[BAND]),
+        best=gain, best_current=current_gain,
+        efficiency_min=picked(efficiency)[POINTS].min(),
+        ratio_worst={n: worst(r, serving) for n, r in ratios.items()},
+        ratio_other={n: worst(r, ~serving) for n, r in ratios.items()},
+        third_other_band=ratios[3][other, carriers][BAND].max(),
+        lead_1700=min(lead[BAND[0]], lead_current[BAND[0]]),
+        lead_2700=-max(lead[BAND[-1]], lead_current[BAND[-1]]),
+        peaks=peaks,
+        drain_peak=worst(peaks["drain"], serving),
+        trap_open=worst(peaks["trap"], serving & (np.arange(2) == 0)[:, None]),
+        tertiary_open=worst(peaks["tertiary"], serving & (np.arange(2) == 0)[:, None]),
+        trap_open_any=worst(peaks["trap"], np.array([[True], [False]]) & np.ones((2, len(GRID)), bool)),
+        tertiary_open_any=worst(peaks["tertiary"], np.array([[True], [False]]) & np.ones((2, len(GRID)), bool)))
 
 
-def lead_penalty(gain, margin):
-    # ask state 1 to lead below 2.2 GHz and state 0 above it
-    lead = gain[1] - gain[0]
-    return (np.sum(np.maximum(0, margin - lead[LOW_BAND]))
-            + np.sum(np.maximum(0, margin + lead[HIGH_BAND])))
+def worst(values, mask):
+    """Largest of values (state, carrier) where mask holds, as (value, state, carrier in MHz).
+    A mask that selects nothing gives (0, -1, 0)."""
+    mask = np.broadcast_to(mask, values.shape)
+    if not mask.any():
+        return 0.0, -1, 0
+    masked = np.where(mask, values, -np.inf)
+    state, index = np.unravel_index(np.argmax(masked), values.shape)
+    return float(values[state, index]), int(state), int(GRID_MHZ[index])
 
 
-WEIGHTS = dict(ratio=1000, ratio_band=100, rdiff=300, phase=30, efficiency=200,
-               band_efficiency=20, ripple=2, ripple_current=1, lead=3, rdiff_band=0.05)
-TARGETS = dict(ratio=0.28, ratio_band=0.30, rdiff=(38.5, 41.5), phase=15, efficiency=0.80,
-               band_efficiency=0.66, lead=0.1)
+def worst_by_state(values, mask):
+    """Largest value of each state over the carriers that mask selects, with its carrier."""
+    result = []
+    for state in (0, 1):
+        row = np.zeros_like(mask, bool)
+        row[state] = mask[state]
+        result.append(worst(values, row))
+    return result
 
 
-def cost(p):
-    f = figures(p)
-    points = np.arange(len(FREQUENCIES))
-    z = f["zin"][f["state"], points]
+# Budget misses cost far more than the soft terms, so the search meets every budget first and
+# then lowers the estimated drain peak, the open switches and the wrong state's third harmonic.
+WEIGHTS = dict(budget=300, drain=5, switch=5, other=1, efficiency=10, ripple=1)
+
+
+def misses(f, p):
+    """Each budget's miss as a fraction of its limit, zero where it is met."""
     carrier = f["zin"][1, CARRIER]
+    low, high = RDIFF
+    result = {}
+    for n in f["ratios"]:
+        excess = np.maximum(0, f["ratios"][n] / (0.97 * HARMONIC_RATIO) - 1)[f["serving"]]
+        result[f"ratio{n}"] = excess.max() + 0.1 * excess.sum()
+    result["rdiff"] = max(0, (low + 1) / carrier.real - 1) + max(0, carrier.real / (high - 1) - 1)
+    result["phase"] = max(0, abs(np.degrees(np.angle(carrier))) / (PHASE_DEG - 3) - 1)
+    result["efficiency"] = max(0, (EFFICIENCY + 0.005) / f["efficiency_min"] - 1)
+    result["ripple"] = max(0, f["ripple"] / (0.9 * RIPPLE_DB) - 1)
+    result["ripple_current"] = max(0, f["ripple_current"] / (0.9 * RIPPLE_DB) - 1)
+    result["lead"] = max(0, LEAD_DB - f["lead_1700"]) + max(0, LEAD_DB - f["lead_2700"])
+    result["switch"] = (max(0, f["trap_open"][0] / (SWITCH_OPEN_V - 0.05) - 1)
+                        + max(0, f["tertiary_open"][0] / (SWITCH_OPEN_V - 0.05) - 1))
+    result["coupling"] = max(0, 0.03 - np.linalg.eigvalsh(coupling_matrix(p)).min())
+    return result
 
-    # hold the third harmonic, at the carrier first
-    penalty = np.sum(np.maximum(0, f["ratio"][:, CARRIER] - TARGETS["ratio"])) * WEIGHTS["ratio"]
-    penalty += np.sum(np.maximum(0, f["ratio"][:, BAND] - TARGETS["ratio_band"])) * WEIGHTS["ratio_band"]
 
-    # place the carrier load, closed state
-    low, high = TARGETS["rdiff"]
-    penalty += (max(0, low - carrier.real) + max(0, carrier.real - high)) * WEIGHTS["rdiff"] / 10
-    penalty += max(0, abs(np.degrees(np.angle(carrier))) - TARGETS["phase"]) * WEIGHTS["phase"] / 10
+def cost_of(f, p):
+    penalty = WEIGHTS["budget"] * sum(misses(f, p).values())
 
-    # reward passive efficiency at the carrier
-    penalty += (TARGETS["efficiency"] - f["efficiency"][1, CARRIER]) * WEIGHTS["efficiency"]
-    penalty += (np.sum(np.maximum(0, TARGETS["band_efficiency"] - f["efficiency"][f["state"], points]))
-                * WEIGHTS["band_efficiency"])
-
-    # ask for a band load near the carrier's
-    penalty += np.sum(np.maximum(0, np.abs(z.real - 38) - 6) ** 2) * WEIGHTS["rdiff_band"]
-    penalty += np.sum(np.maximum(0, np.abs(np.degrees(np.angle(z))) - 25) ** 2) * WEIGHTS["rdiff_band"]
-
-    # flatten the band and move it with the tertiary
-    penalty += WEIGHTS["ripple"] * f["ripple"] + WEIGHTS["ripple_current"] * f["ripple_current"]
-    penalty += (lead_penalty(f["gain_db"], TARGETS["lead"])
-                + lead_penalty(f["current_db"], TARGETS["lead"])) * WEIGHTS["lead"]
-
-    # keep the switch and the coupling matrix legal
-    penalty += max(0, f["switch_open"] - 2.2) * 100
-    penalty += max(0, 0.03 - np.linalg.eigvalsh(coupling_matrix(p)).min()) * 1000
+    # lower the soft figures
+    penalty += WEIGHTS["drain"] * f["drain_peak"][0]
+    penalty += WEIGHTS["switch"] * max(f["trap_open"][0], f["tertiary_open"][0])
+    penalty += WEIGHTS["other"] * f["third_other_band"]
+    penalty -= WEIGHTS["efficiency"] * f["efficiency"][1, CARRIER]
+    penalty += WEIGHTS["ripple"] * (f["ripple"] + f["ripple_current"])
     return penalty
 
 
+def cost(p, crossovers=CROSSOVERS_MHZ):
+    # take the best band table for these values
+    solution = analyse(p)
+    values = [cost_of(figures(p, crossover, solution=solution), p) for crossover in crossovers]
+    best = int(np.argmin(values))
+    p["crossover"] = crossovers[best]
+    return values[best]
+
+
 # bound the search
-LOW = dict(lp=0.08e-9, ls=0.5e-9, ratio=0.1, kps=0.5, kst=0.4, kpt=0.1,
-           cd=0.5e-12, co=0.05e-12, ct=0.2e-12, ws=100)
-HIGH = dict(lp=1.2e-9, ls=5e-9, ratio=1.0, kps=0.77, kst=0.76, kpt=0.45,
-            cd=20e-12, co=6e-12, ct=10e-12, ws=800)
-LOGARITHMIC = {"lp", "ls", "cd", "co", "ct", "ws"}
+# Both switch widths are drawn, so the search holds them and moves the capacitors only.
+LOW = dict(lp=0.3e-9, ls=1.5e-9, ratio=0.3, kps=0.6, kst=0.2, kpt=0.03,
+           cd=0.2e-12, co=0.1e-12, ct=0.3e-12, ln=0.05e-9, cn=0.4e-12, cnode=0.3e-12)
+HIGH = dict(lp=1.2e-9, ls=6e-9, ratio=2.0, kps=0.80, kst=0.6, kpt=0.2,
+            cd=6e-12, co=2e-12, ct=5e-12, ln=1.5e-9, cn=4e-12, cnode=4e-12)
+LOGARITHMIC = {"lp", "ls", "cd", "co", "ct", "ln", "cn", "cnode"}
 KEYS = list(LOW)
+FIXED = dict(kpp=0.8, ktt=0.1, ws=800, wn=440, cdev=DEVICE_CAP)
 
 
-def point(u):
-    p = dict(kpp=0.8, ktt=0.1)
+def point(u, fixed=FIXED):
+    p = dict(fixed)
     for key, x in zip(KEYS, u):
         if key in LOGARITHMIC:
             p[key] = LOW[key] * (HIGH[key] / LOW[key]) ** x
@@ -276,13 +421,13 @@ def nelder_mead(function, x0, step, iterations):
     return simplex[best], values[best]
 
 
-def search(start, seed=1, samples=8000, starts=8):
+def search(start, seed=1, samples=3000, starts=4, fixed=FIXED):
     rng = np.random.default_rng(seed)
     candidates = rng.random((samples, len(KEYS)))
     candidates[0] = unit(start)
 
     def function(u):
-        return cost(point(u))
+        return cost(point(u, fixed))
 
     costs = np.array([function(u) for u in candidates])
     print(f"start point cost {costs[0]:.3f}", flush=True)
@@ -290,12 +435,14 @@ def search(start, seed=1, samples=8000, starts=8):
     best = None
     for rank, index in enumerate(np.argsort(costs)[:starts]):
         # refine twice, the second time from a fresh small simplex
-        u, c = nelder_mead(function, candidates[index], 0.1, 2500)
-        u, c = nelder_mead(function, u, 0.03, 1500)
+        u, c = nelder_mead(function, candidates[index], 0.1, 1500)
+        u, c = nelder_mead(function, u, 0.03, 1000)
         print(f"refined start {rank + 1}: cost {c:.3f}", flush=True)
         if best is None or c < best[0]:
             best = (c, u)
-    return point(best[1])
+    found = point(best[1], fixed)
+    cost(found)
+    return found
 
 
 def mim_cap(side_m):
@@ -310,69 +457,113 @@ def mim_side(cap):
     return side * 1e-6
 
 
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def number(text):
+    """A SPICE number with an optional scale letter (2.41n, 1.17p, 220u, 0.8)."""
+    m = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip(), re.I)
+    if not m:
+        raise ValueError(f"not a number: {text!r}")
+    return float(m.group(1)) * UNITS[m.group(2).lower()]
+
+
 def committed():
-    # read the values written in the network and the bench
+    # read the values written in the network, the bench and the switch symbols
     network = NETWORK.read_text()
     bench = BENCH.read_text()
-    units = {"n": 1e-9, "p": 1e-12, "u": 1e-6, "": 1.0}
 
     def param(text, name):
-        m = re.search(rf"^\.param {name} = ([0-9.]+)([npu]?)\s*$", text, re.M)
-        return float(m.group(1)) * units[m.group(2)]
+        m = re.search(rf"^\.param {name} = (\S+)\s*$", text, re.M)
+        if not m:
+            raise ValueError(f"no .param {name}")
+        return number(m.group(1))
 
     def whole(name):
-        return float(re.search(rf"^\.param {name} = \{{([0-9.]+)\*", network, re.M).group(1))
+        m = re.search(rf"^\.param {name} = \{{([0-9.]+)\*", network, re.M)
+        if not m:
+            raise ValueError(f"no whole-winding figure for {name}")
+        return float(m.group(1))
 
     def side(text, instance):
-        return float(re.search(rf"^{instance} .* cap_cmim w=([0-9.e-]+)", text, re.M).group(1))
+        m = re.search(rf"^{instance} .* cap_cmim w=([0-9.e-]+)", text, re.M)
+        if not m:
+            raise ValueError(f"no cap_cmim {instance}")
+        return float(m.group(1))
 
-    width = re.search(r"^Xsw .* sg13_hv_nmos w=([0-9.]+)u", bench, re.M).group(1)
     return dict(lp=param(network, "lp"), ls=param(network, "ls"), lt=param(network, "lt"),
-                kpp=param(network, "kpp"), ktt=param(network, "ktt"),
+                ln=param(network, "ltrap"), kpp=param(network, "kpp"), ktt=param(network, "ktt"),
                 kps=whole("kps"), kst=whole("kst"), kpt=whole("kpt"),
                 cd=mim_cap(side(network, "Xcdp")), co=mim_cap(side(network, "Xco")),
-                ct=mim_cap(side(bench, "Xcta")), ws=float(width), cdev=param(bench, "cdev"))
+                ct=param(bench, "ct"), ws=param(bench, "wt") * 1e6,
+                cn=param(bench, "cn"), cnode=param(bench, "cnode"), wn=param(bench, "wn") * 1e6,
+                cdev=param(bench, "cdev"), crossover=param(bench, "crossover") / 1e6)
 
 
 def report(title, p):
     f = figures(p)
-    norton = figures(p, NORTON)
+    norton = figures(p, source=NORTON)
     print(f"\n{title}")
-    print(f"  Lp half {p['lp'] * 1e9:.3f} nH, Ls {p['ls'] * 1e9:.3f} nH, Lt half {p['lt'] * 1e9:.3f} nH, "
+    print(f"  Lp whole {2 * p['lp'] * (1 + p['kpp']) * 1e9:.3f} nH (half {p['lp'] * 1e9:.3f} nH), "
+          f"Ls {p['ls'] * 1e9:.3f} nH, Lt half {p['lt'] * 1e9:.3f} nH, "
           f"whole Lt/Ls {2 * p['lt'] * (1 + p['ktt']) / p['ls']:.3f}")
     print(f"  whole kps {p['kps']:.3f}, kst {p['kst']:.3f}, kpt {p['kpt']:.3f}, kpp {p['kpp']}, ktt {p['ktt']}")
     print(f"  Cd {p['cd'] * 1e12:.3f} pF (side {mim_side(p['cd']) * 1e6:.1f} um), "
           f"Co {p['co'] * 1e12:.3f} pF (side {mim_side(p['co']) * 1e6:.1f} um), "
-          f"Ct half {p['ct'] * 1e12:.3f} pF (side {mim_side(p['ct']) * 1e6:.1f} um), switch {p['ws']:.0f} um")
-    print("  MHz  best  Rdiff  phase  |Z3|  ratio  thev_db  cur_db  eff_pct   (s0 | s1)")
-    for i, frequency in enumerate(FREQUENCIES):
+          f"Ct half {p['ct'] * 1e12:.3f} pF, tertiary switch {p['ws']:.0f} um")
+    print(f"  Ln half {p['ln'] * 1e9:.3f} nH, Cn half {p['cn'] * 1e12:.3f} pF, node {p['cnode'] * 1e12:.3f} pF, "
+          f"trap switch {p['wn']:.0f} um, state 1 serves up to {f['crossover']:.0f} MHz")
+    print("  MHz  serve  Rdiff  phase  r3    r5    r7    thev_db  cur_db  eff_pct   (s0 | s1)")
+    for i in POINTS:
         cells = []
         for s in (0, 1):
             z = f["zin"][s, i]
-            cells.append(f"{z.real:5.1f} {np.degrees(np.angle(z)):6.1f} {abs(f['z3'][s, i]):5.1f} "
-                         f"{f['ratio'][s, i]:5.2f} {f['gain_db'][s, i]:7.2f} "
+            cells.append(f"{z.real:5.1f} {np.degrees(np.angle(z)):6.1f} {f['ratios'][3][s, i]:5.2f} "
+                         f"{f['ratios'][5][s, i]:5.2f} {f['ratios'][7][s, i]:5.2f} {f['gain_db'][s, i]:7.2f} "
                          f"{f['current_db'][s, i]:6.2f} {100 * f['efficiency'][s, i]:5.1f}")
-        print(f"  {frequency / 1e6:.0f}  {f['state'][i]}  " + " | ".join(cells))
-    print(f"  ripple {f['ripple']:.3f} dB Thevenin, {f['ripple_current']:.3f} dB current drive, "
-          f"worst 3f ratio {f['ratio_max']:.3f}")
-    print(f"  lowest efficiency {100 * f['efficiency_min']:.1f}%, open switch {f['switch_open']:.2f} V, "
-          f"closed Ct half {f['ct_closed']:.2f} V")
+        print(f"  {GRID_MHZ[i]}  {f['state'][i]}  " + " | ".join(cells))
+    print(f"  ripple {f['ripple']:.3f} dB pi x Ron drive, {f['ripple_current']:.3f} dB current drive "
+          f"({norton['ripple']:.3f} dB current drive, Thevenin form)")
+    print(f"  lead of state 1 at 1700 MHz {f['lead_1700']:.2f} dB, of state 0 at 2700 MHz {f['lead_2700']:.2f} dB "
+          f"(the smaller of both drive models)")
+    for n in (3, 5, 7):
+        serving = worst_by_state(f["ratios"][n], f["serving"])
+        other = worst_by_state(f["ratios"][n], ~f["serving"])
+        print(f"  worst {n}f ratio, serving state: " +
+              ", ".join(f"s{s} {value:.3f} at {mhz} MHz" if where >= 0 else f"s{s} none"
+                        for s, (value, where, mhz) in enumerate(serving)) +
+              "; other state: " +
+              ", ".join(f"s{s} {value:.3f} at {mhz} MHz" if where >= 0 else f"s{s} none"
+                        for s, (value, where, mhz) in enumerate(other)))
+    print(f"  3f ratio of the state that does not serve the band points: {f['third_other_band']:.3f} at most")
+    print(f"  lowest efficiency {100 * f['efficiency_min']:.1f}% at the band points and 2.2 GHz, "
+          f"{100 * f['efficiency'][1, CARRIER]:.1f}% at 2.2 GHz")
+    print(f"  estimate at {VDDH_FAST} V and {DRAIN_SWING} V a drain: drain peak {f['drain_peak'][0]:.2f} V "
+          f"(state {f['drain_peak'][1]}, {f['drain_peak'][2]} MHz), open trap switch "
+          f"{f['trap_open'][0]:.2f} V ({f['trap_open'][2]} MHz), open tertiary switch {f['tertiary_open'][0]:.2f} V "
+          f"({f['tertiary_open'][2]} MHz); open anywhere {f['trap_open_any'][0]:.2f} and "
+          f"{f['tertiary_open_any'][0]:.2f} V")
     for factor in (0.86, 1.56):
-        print(f"  ripple with {factor} x Ron: {figures(p, SOURCE * factor)['ripple']:.3f} dB")
-    print(f"  ripple with a current drive, Thevenin form: {norton['ripple']:.3f} dB")
+        print(f"  ripple with {factor} x Ron: {figures(p, source=SOURCE * factor)['ripple']:.3f} dB")
     eigen = np.linalg.eigvalsh(coupling_matrix(p))
     print(f"  coupling matrix eigenvalues {np.array2string(eigen, precision=3)}")
     return eigen.min() > 0
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--check", action="store_true", help="report the committed values only")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--samples", type=int, default=3000)
+    args = parser.parse_args(argv)
+
     start = time.time()
     print("reading committed values", flush=True)
     values = committed()
     definite = report("committed design", values)
-    if "--check" not in sys.argv:
+    if not args.check:
         print("\nsearching network values", flush=True)
-        found = search(values)
+        found = search(values, seed=args.seed, samples=args.samples)
         report("search result", found)
     print(f"\ndone in {time.time() - start:.0f} s", flush=True)
     return 0 if definite else 1
