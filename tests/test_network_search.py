@@ -99,10 +99,14 @@ def test_even_harmonics_add_at_their_worst_phase():
     common = np.zeros((2, len(search.EVEN), 3, search.NODES), complex)
     common[:, 0, :, 0] = 5.0j
     common[:, 1, :, 0] = -10.0
-    peaks = search.waveform_peaks(zin, nodes, common, vddh=2.2, swing=2.0)
+    carriers = np.array([2.2e9, 2.2e9, 4.4e9])
+    peaks = search.waveform_peaks(zin, nodes, common, vddh=2.2, swing=2.0, carriers=carriers)
     current = 2 * 2.0 / 40.0
     expected = 4.2 + current * (5.0 * search.EVEN_CURRENT[2] + 10.0 * search.EVEN_CURRENT[4])
-    assert np.allclose(peaks["drain"], expected, atol=1e-3)
+    assert np.allclose(peaks["drain"][:, :2], expected, atol=1e-3)
+    slower = 4.2 + current * (5.0 * search.EVEN_CURRENT[2] * 0.5 ** search.EVEN_SLOPE[2]
+                              + 10.0 * search.EVEN_CURRENT[4] * 0.5 ** search.EVEN_SLOPE[4])
+    assert np.allclose(peaks["drain"][:, 2], slower, atol=1e-3)
 
 
 def test_open_switch_peak_adds_the_centre_tap():

@@ -51,10 +51,12 @@ DRAIN_SWING = 2.17
 SAMPLES = 96
 
 # The two halves' currents also carry even harmonics, which return in common mode through the
-# centre tap. These fractions of the differential fundamental were read from a transient of the
-# channel at ff, -40 C and 2.7 GHz (drain voltage over the common-mode impedance).
+# centre tap. Their fractions of the differential fundamental were read from transients of the
+# channel at ff, -40 C (drain voltage over the common-mode impedance) at 1.7, 2.2 and 2.7 GHz, and
+# they fall with the carrier as (2.2 GHz / carrier) to these powers.
 EVEN = (2, 4)
-EVEN_CURRENT = {2: 0.22, 4: 0.07}
+EVEN_CURRENT = {2: 0.27, 4: 0.09}
+EVEN_SLOPE = {2: 1.4, 4: 1.7}
 
 # The same transient carried about twice a square wave's third harmonic, because the drains
 # bottom there, so the estimate weighs 3f by 0.6 and the higher harmonics by 1/n.
@@ -182,7 +184,7 @@ def band_states(crossover_mhz, mhz=GRID_MHZ):
     return (np.asarray(mhz) <= crossover_mhz).astype(int)
 
 
-def waveform_peaks(zin, nodes, common=None, vddh=VDDH_FAST, swing=DRAIN_SWING):
+def waveform_peaks(zin, nodes, common=None, vddh=VDDH_FAST, swing=DRAIN_SWING, carriers=GRID):
     """Peak drain voltage and the peaks of both switches, each in both states, from a
     square-wave drain current scaled so that each drain swings `swing` at the fundamental.
     zin and nodes hold (state, harmonic, carrier) and (state, harmonic, carrier, node). The
@@ -201,7 +203,8 @@ def waveform_peaks(zin, nodes, common=None, vddh=VDDH_FAST, swing=DRAIN_SWING):
         # add the even harmonics at their worst phase
         if common is None:
             return 0.0
-        fractions = np.array([EVEN_CURRENT[n] for n in EVEN])[None, :, None]
+        scale = 2.2e9 / np.asarray(carriers, float)
+        fractions = np.array([EVEN_CURRENT[n] * scale ** EVEN_SLOPE[n] for n in EVEN])[None]
         return np.sum(np.abs(common[..., node]) * fractions, axis=1) * current
 
     drain = vddh + wave(nodes[..., 0])
