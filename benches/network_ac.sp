@@ -12,10 +12,10 @@ Brovane output network AC design with the trap and tertiary switches
 .csparam rsource = {3.141592654*ron}
 
 * set the switched capacitors as the cells have them
-.param ct = 0.83p
+.param ct = 0.64p
 .param wt = 800u
-.param cn = 1.17p
-.param cnode = 0.85p
+.param cn = 1.45p
+.param cnode = 1.95p
 .param wn = 440u
 
 * set the band table, state 1 (band_sel 1) up to the crossover
@@ -23,14 +23,15 @@ Brovane output network AC design with the trap and tertiary switches
 .csparam crossover_hz = {crossover}
 
 * scale the harmonic estimate to the fast corner
-* Each drain swings 2.17 V at the fundamental about a 2.2 V centre tap, as in a transient of the
+* Each drain swings 2.17 V at the fundamental about a 2.2 V centre tap, as in transients of the
 * channel at ff and -40 C. The differential current's odd harmonics are 0.6, 1/5 and 1/7 of the
-* fundamental's, and the common-mode 2f and 4f are 0.22 and 0.07 of it, added at their worst phase.
+* fundamental's. The common-mode 2f and 4f are 0.27 and 0.09 of it at 2.2 GHz, falling with the
+* carrier to the powers 1.4 and 1.7, and they add at their worst phase.
 .csparam vddh_fast = 2.2
 .csparam swing = 2.17
 .csparam third = 0.6
-.csparam second = 0.22
-.csparam fourth = 0.07
+.csparam second = 0.27
+.csparam fourth = 0.09
 .param drive = 180
 
 * drive the drains from a differential Thevenin source
@@ -118,9 +119,12 @@ while mhz le 2700
     reset
     ac lin 8 $&hz $&hz8
     let icommon = -(i(Vsp) + i(Vsn))/2
+    let ratio = 2.2e9/hz
+    let second_here = const.second*ratio^1.4
+    let fourth_here = const.fourth*ratio^1.7
     foreach node d_p a b na nb
       let tc = v({$node})/icommon
-      let const.common_{$node} = const.second*mag(tc[1]) + const.fourth*mag(tc[3])
+      let const.common_{$node} = second_here*mag(tc[1]) + fourth_here*mag(tc[3])
     end
     setplot const
     destroy all

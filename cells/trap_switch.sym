@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname cn=@cn cnode=@cnode"
-template="name=x1 cn=1.17p cnode=0.85p"
+template="name=x1 cn=1.45p cnode=1.95p"
 }
 V {}
 S {}

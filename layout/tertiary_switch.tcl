@@ -1,7 +1,7 @@
 # Brovane tertiary switch
 
 # Set the sizes from the schematics
-set ct 2.39e-12
+set ct 0.64e-12
 set cmim_density 1.5e-3
 set switch_w 800
 set switch_fingers 40
