@@ -237,7 +237,8 @@ def write_band():
 # to 19 read 0.01 to 0.14 V lower, so 11 cycles at the code follow it. A disabled
 # switch drain settles more slowly, so code 128 keeps 14.
 FIRST_HIGH_BAND_HZ = LOW_BAND_TOP_HZ + 10e6
-WORST_HARMONIC_HZ = {1: 1.9e9, 0: 2.5e9}
+# network_ac at tt: state 1 is worst at 1.9 GHz (5f, 0.29), state 0 at 2.31 GHz
+WORST_HARMONIC_HZ = {1: 1.9e9, 0: 2.31e9}
 FULL_CYCLES = 14
 HALF_CODE_CYCLES = 17
 CHANGE_CYCLES = 20
@@ -281,8 +282,11 @@ def deck_runs(runs):
 def write_stress_decks():
     """The stress, misuse and stopped-carrier decks, from one template."""
     template = (HERE / "stress.tmpl").read_text()
-    stress = [(carrier, table_state(carrier), code, change, 0, cycles)
-              for carrier, code, change, cycles in STRESS_RUNS]
+    stress = []
+    for carrier, code, change, cycles in STRESS_RUNS:
+        run = (carrier, table_state(carrier), code, change, 0, cycles)
+        if run not in stress:
+            stress.append(run)
     misuse = [(1.7e9, 1 - table_state(1.7e9), 255, 0, 0, FULL_CYCLES),
               (2.7e9, 1 - table_state(2.7e9), 255, 0, 0, FULL_CYCLES)]
     stopped = [(1.7e9, table_state(1.7e9), 255, 0, 1, HALF_CODE_CYCLES)]

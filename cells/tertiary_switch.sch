@@ -35,8 +35,8 @@ N 1300 -470 1300 -490 {lab=b}
 C {lab_pin.sym} 1300 -490 0 1 {name=l9 sig_type=std_logic lab=b}
 N 1300 -410 1300 -390 {lab=t_n}
 C {lab_pin.sym} 1300 -390 0 1 {name=l10 sig_type=std_logic lab=t_n}
-T {Ct halves, square, ct each (symbol parameter, 2.39p).
-2.39 pF halves set the low band with the output network,
+T {Ct halves, square, ct each (symbol parameter, 0.64p).
+0.64 pF halves set the low band with the output network and the trap,
 found by its AC design. The perimeter adds about 0.2%.} 600 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -240 0 0 {name=MSW l=0.45u w=800u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 920 -270 920 -290 {lab=a}

@@ -38,9 +38,9 @@ N 1300 -470 1300 -490 {lab=n_n}
 C {lab_pin.sym} 1300 -490 0 1 {name=l9 sig_type=std_logic lab=n_n}
 N 1300 -410 1300 -390 {lab=b}
 C {lab_pin.sym} 1300 -390 0 1 {name=l10 sig_type=std_logic lab=b}
-T {Cn halves, square, cn each (symbol parameter, 1.17p).
-With Ln 0.515 nH a half they put the closed trap's zero
-near 6.5 GHz. Bottom plates on a and b, so that n_p and
+T {Cn halves, square, cn each (symbol parameter, 1.45p).
+With Ln 0.340 nH a half they put the closed trap's zero
+near 7.2 GHz. Bottom plates on a and b, so that n_p and
 n_n carry no plate parasitic.} 600 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -240 0 0 {name=CNA model=cap_cmim w='sqrt(cnode/1.5e-3)' l='sqrt(cnode/1.5e-3)' m=1 spiceprefix=X}
 N 400 -270 400 -290 {lab=vss}
@@ -52,13 +52,12 @@ N 1500 -270 1500 -290 {lab=vss}
 C {lab_pin.sym} 1500 -290 0 1 {name=l21 sig_type=std_logic lab=vss}
 N 1500 -210 1500 -190 {lab=b}
 C {lab_pin.sym} 1500 -190 0 1 {name=l22 sig_type=std_logic lab=b}
-T {node capacitors, cnode each (0.85p).
+T {node capacitors, cnode each (1.95p).
 Open, Cn in series with them puts the zero
-near 9.8 GHz, and they divide the open
-switch's node swing to about 0.56 of n_p's.
-0.85p with the 440u switch's off capacitance
-gives the open series capacitance of 0.92p
-beside a 220u switch, as the network assumes.
+near 9.4 GHz, and they divide the open
+switch's node swing to about 0.42 of n_p's.
+The network's AC design counts the 440u
+switch's off capacitance beside them.
 Bottom plates on a and b, as for Cn.} 1560 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -240 0 0 {name=MSW l=0.45u w=440u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 920 -270 920 -290 {lab=a}

@@ -1,8 +1,8 @@
 # Brovane trap switch
 
 # Set the sizes from the schematics
-set cn 1.17e-12
-set cnode 0.85e-12
+set cn 1.45e-12
+set cnode 1.95e-12
 set cmim_density 1.5e-3
 set switch_w 440
 set switch_fingers 22
