@@ -1,8 +1,13 @@
 Brovane start-up of the band switches and cascode bias
 
-.param t_first=10n t_second=210n t_ramp=100n t_edge=200p
+.param t_first=10n t_second=160n t_ramp=100n t_edge=200p
+
+* Stop 190 ns after the second supply is up
+* A latch that never settles then reads about 190 ns, beyond the 100-ns limit.
+.param tstop=450n
+.csparam t_stop={tstop}
 .param l_tert=1.03n k_tert=0.1 r_tert={2*3.14159265*2.2g*l_tert/12}
-.param l_trap=0.515n r_trap={2*3.14159265*2.2g*l_trap/12}
+.param l_trap=0.34n r_trap={2*3.14159265*2.2g*l_trap/12}
 
 * vddh first, band_sel 0
 Vh1 vddh1 0 pwl(0 0 {t_first} 0 {t_first+t_ramp} {vdd})
@@ -88,7 +93,7 @@ save v(xts1.x1.qb) v(xts2.x1.qb) v(xts3.x1.qb) v(xts4.x1.qb)
 save v(xtr1.g) v(xtr2.g) v(xtr3.g) v(xtr4.g)
 save v(xtr1.x1.q) v(xtr2.x1.q) v(xtr3.x1.q) v(xtr4.x1.q)
 save v(xtr1.x1.qb) v(xtr2.x1.qb) v(xtr3.x1.qb) v(xtr4.x1.qb)
-tran 100p 0.6u
+tran 100p $&t_stop
 
 * Start every measure below zero
 * A failed meas keeps the value it had, so each one must be positive afterwards.
@@ -105,8 +110,9 @@ let cross4 = -1
 let vcas_end = -1
 
 * Find when both supplies of each order are within 1% of their final values
-meas tran vdd_final find v(vddh1) at=0.59u
-meas tran vlogic_final find v(vddl1) at=0.59u
+let t_final = t_stop - 10e-9
+meas tran vdd_final find v(vddh1) at=$&t_final
+meas tran vlogic_final find v(vddl1) at=$&t_final
 let vdd_99 = 0.99*vdd_final
 let vlogic_99 = 0.99*vlogic_final
 meas tran h_up1 when v(vddh1)=$&vdd_99 rise=1
@@ -141,7 +147,7 @@ let miss4 = max(tert4, trap4)
 * The error is forced positive until the supplies are up and negative in the last
 * nanosecond, so its last zero crossing always exists and marks the settling.
 let band = 0.1*vdd_final
-let t_end = 0.599u
+let t_end = t_stop - 1e-9
 let before1 = time lt up_vddh_first
 let before3 = time lt up_vddl_first
 let last = time gt t_end
@@ -167,7 +173,8 @@ let settle_ns = max(max(settle1, settle2), max(settle3, settle4))
 echo "settle_ns = $&settle_ns"
 
 * Report the bias ratio at the end for information
-meas tran vcas_end avg v(vcas1) from=0.5u to=0.59u
+let t_from = t_stop - 100e-9
+meas tran vcas_end avg v(vcas1) from=$&t_from to=$&t_final
 if vcas_end <= 0
   echo "startup: the bias measure failed"
   quit 1
