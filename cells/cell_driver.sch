@@ -104,21 +104,23 @@ N 1140 90 1140 110 {lab=vss}
 C {lab_pin.sym} 1140 110 0 1 {name=l28 sig_type=std_logic lab=vss}
 N 1140 60 1140 90 {lab=vss}
 T {holds a disabled output low} 1270 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 880 -400 860 -400 {lab=en_n}
-C {lab_pin.sym} 860 -400 0 0 {name=l42 sig_type=std_logic lab=en_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MP5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 880 -400 860 -400 {lab=en_div}
+C {lab_pin.sym} 860 -400 0 0 {name=l42 sig_type=std_logic lab=en_div}
 N 920 -430 920 -450 {lab=gated}
 C {lab_pin.sym} 920 -450 0 1 {name=l43 sig_type=std_logic lab=gated}
 N 920 -370 920 -350 {lab=mid}
 C {lab_pin.sym} 920 -350 0 1 {name=l44 sig_type=std_logic lab=mid}
-N 920 -400 960 -400 {lab=vss}
-C {lab_pin.sym} 960 -400 0 1 {name=l45 sig_type=std_logic lab=vss}
+N 920 -400 960 -400 {lab=rail}
+C {lab_pin.sym} 960 -400 0 1 {name=l45 sig_type=std_logic lab=rail}
 T {holds the stack node of a disabled driver at the bleeder's
-mid point: floating, the header's channel charge lifted it
-0.16 V above the rail as en_n rose (1.41 V across MP3 at
-ff, -40 C); held at vss, the clock's kick through MP3 took
-it 0.2 V below vss (1.51 V across MP2). At mid both devices
-see about half the rail. 2u is small against the header} 700 -560 0 0 0.2 0.2 {}
+mid point, on as soon as en_div falls: floating, the header's
+channel charge lifted it 0.16 V above the rail as en_n rose
+(1.41 V across MP3 at ff, -40 C); held at vss, the clock's kick
+through MP3 took it 0.2 V below vss (1.51 V across MP2). At mid
+both devices see about half the rail. An nMOS on en_n was too
+weak at mid while en_n was still rising. 4u is small against
+the header} 700 -580 0 0 0.2 0.2 {}
 C {capa.sym} 1140 220 0 0 {name=Cw_out m=1 value=20f}
 N 1140 190 1140 170 {lab=out}
 C {lab_pin.sym} 1140 170 0 1 {name=l29 sig_type=std_logic lab=out}

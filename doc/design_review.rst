@@ -405,3 +405,175 @@ are not closed here.
      - A cap_cmim from each enable to vcas cancels most of the charge
        (``doc/notes/vcas-charge-cancellation.md``).
      - ``channel`` bench, vcas_step_mv.
+
+Review of the corner-tracking cells
+-----------------------------------
+
+The cells with the replica bias, keepers, local-rail drivers and charge
+cancellation were reviewed from a clean-clone CI run, their netlists and
+three timings of the channel deck. The switched third-harmonic trap, the
+band table, the encoder's band sequence and the CPU budget answer these
+findings. The last column names the bench or run that covers each one, and
+its figures are those of the CI run under Results in the README unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E3
+     - Closing Ct alone moved the drains' susceptance by under 1 mS
+       against the tank's 32 to 52 mS, so the tertiary could not move the
+       band (1.37 dB at tt).
+     - high
+     - A differential series Ln-Cn trap across the drains, its Cn switched
+       by an sg13_hv switch (``cells/trap_switch.sch``) that band_sel
+       drives with the tertiary switch, and new transformer values
+       (``doc/notes/network-trap.md``). The tertiary stays active.
+     - ``band_flatness`` row; ``network_ac``.
+   * - E-R3
+     - A band change at full code half-switches both switches.
+     - medium
+     - The encoder registers band_sel and holds every enable low for 4
+       code periods (16 ns) around a change, with band_sel moving one
+       period after the enables fall.
+     - ``encoder`` bench; the band-change run of the ``stress`` bench.
+   * - E-R5
+     - The band run used 1141 of its 1200 CPU-s before the trap.
+     - medium
+     - The band row is judged in the band table's state at the six
+       points, with both states only at 2.3 and 2.5 GHz (8 runs instead
+       of 14), at reltol 1e-3 after a run at both tolerances.
+     - ``band`` bench; ``doc/notes/solver-tolerance.md``.
+   * - G1
+     - 16 dBm over the band was shown at tt only.
+     - medium
+     - ``make band-slow`` runs the band bench at ss_hot and ss_cold; the
+       datasheet gives both, and the README says where each figure is
+       shown.
+     - ``make band-slow``; datasheet band table.
+   * - G2
+     - The bias's MIM plates exceeded the kit's 75 x 75 um device, and
+       the macro holds about 2.6 times the kit's recommended MIM for a
+       chip.
+     - medium
+     - The vcas decoupling is twelve plates of 74.5 um. The macro's MIM
+       area is stated in the datasheet. Moving the rail decoupling to MOS
+       capacitors waits for the drawing of the drivers, tapers and bias,
+       and is not done.
+     - Datasheet; open.
+   * - G3
+     - A carrier stopped high with a nonzero code holds one half on at DC.
+     - medium
+     - The ``stopped`` bench holds clk_p high and clk_n low at full code
+       and prints the VDDH current and every device's peak; the
+       datasheet states that the code must be 0 whenever the carrier
+       stops.
+     - ``stopped_carrier_hv`` and ``stopped_carrier_lv`` rows.
+   * - G4
+     - The flow timed the enables with a 0.1 pF load.
+     - low
+     - The SDC sets each load from the netlist (0.198 pF on en_t, the
+       binary fractions on en_b, 0.137 pF on band_sel).
+     - ``encoder_setup_slack`` and ``encoder_hold_slack`` rows.
+   * - G5
+     - The stress bench left the bias replica out.
+     - low
+     - The stress decks measure the replica, the trap switch and its level
+       shifter.
+     - ``overstress_hv`` row.
+   * - G6
+     - The startup text named only the tertiary switch gate.
+     - low
+     - Locked text copied; the bench requires both switch gates and all
+       four latch nodes at their rails.
+     - ``startup`` row.
+   * - G7
+     - CI took 215 CPU minutes, over its budget.
+     - medium
+     - KLU in every transient deck, reltol 1e-3 for the channel, dnl and
+       band benches after runs at both tolerances (the stress bench keeps
+       1e-4, its hv peak moved 5.4 mV), and CI prints its CPU time as
+       multiples of a 12-ns reference deck.
+     - CI log; ``doc/notes/solver-tolerance.md``.
+   * - G8
+     - Code zero lost 30 dB of margin.
+     - low
+     - None needed for the row. Gating the clock inverter waits for the
+       drawn drivers.
+     - ``code_zero`` row.
+   * - G9
+     - VDDL power sets the efficiency at back-off.
+     - low
+     - The channel bench prints output over all supply power at full code
+       and code 128 (total_eff_pct, total_eff128_pct), and the datasheet
+       gives both.
+     - ``channel`` bench.
+   * - G10
+     - No switched trap holds the third harmonic in the state that does
+       not serve a carrier.
+     - high
+     - Every row is judged in the band table's state. The wrong state at
+       1.7 and 2.7 GHz runs in the ``misuse`` bench against the stretch
+       row ``hv_wrong_state``, and the datasheet makes the band table an
+       absolute-maximum condition.
+     - ``hv_wrong_state`` (stretch); overstress rows.
+   * - G11
+     - The first trap set rang at the fifth harmonic.
+     - high
+     - The search and ``network_ac`` weigh the 5f and 7f drain impedances
+       (3/5 and 3/7) on a 10 MHz carrier grid.
+     - ``network_ac``.
+   * - G12
+     - A trap set chosen over 1f to 7f closes the band but not the hv row.
+     - high
+     - Three network candidates were run in transient and recorded with
+       the causes read from the waveforms (``doc/notes/network-trap.md``).
+       No set brings the steady drain under the 4.45 V the cascode needs
+       at ff and -40 C, so the row stays open with its best figure.
+     - ``overstress_hv`` row, open.
+   * - G-R1
+     - Seven carriers cannot see a harmonic resonance between them.
+     - high
+     - ``network_ac`` prints the worst carrier of each state on a 10 MHz
+       grid (1.9 GHz for band_sel 1, 2.31 GHz for band_sel 0), and the
+       stress bench runs both.
+     - ``network_ac``; ``stress`` bench.
+   * - G-R2
+     - The better state at 2.2 GHz changed with the corner.
+     - medium
+     - One state per carrier from the band table (band_sel 1 up to
+       2.3 GHz), checked by the measurement for every row.
+     - ``channel``, ``band`` and ``stress`` benches.
+   * - G-R3
+     - A CPU budget read on one machine does not hold on another.
+     - medium
+     - CI times the reference deck and prints the whole run and the
+       longest run as multiples of it.
+     - CI log.
+   * - G-R4
+     - The stress bench would grow past one run's budget.
+     - medium
+     - The 16-ns hold, the wrong state and the stopped carrier in benches
+       of their own, and 11 cycles after each code step, where the peaks
+       of 20-cycle runs fell in the first two.
+     - CI log.
+   * - G-R5
+     - The MIM budget cannot hold with vcas on MIM.
+     - medium
+     - Not done. The vcas decoupling moves to sg13_hv MOS capacitors
+       with the drawing of the bias.
+     - Open.
+   * - H1
+     - The stress bench's band change took every cell from full code to
+       code 0 at once, and a disabled driver's stack node rose 0.16 V
+       above its rail (1.41 V across MP3 at ff and -40 C).
+     - high
+     - A 2 um nMOS holds the stack node of a disabled driver at the
+       bleeder's mid point (``doc/notes/cell-driver-stack-node.md``).
+     - ``overstress_lv`` row.

@@ -141,15 +141,19 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| channel | A command (`benches/channel.py`): codes 0, 1, 2, 4, 8, 16, 32, ..., 240, 255 at 2.2 GHz with band_sel = 1, each code 3 settling and 2 measured carrier cycles, then 255 with band_sel = 0 after 10 cycles, then code 0 for 4 cycles and a step to 255 with 5 cycles after it; then the model table from that run, the model in Icarus at every code, and the EVM on the model | pout_dbm, de_pct, code0_dbc, ptotal_mw, pvddh_mw, pvddl_mw, de128_pct, step_ratio_min, vcas_step_mv, pout_CODE_dbm, lsbW_weight_lsb, lsb_weight_err_lsb, model_pout_dbm, model_error_db, evm_db |
+| channel | A command (`benches/channel.py`): codes 0, 1, 2, 4, 8, 16, 32, ..., 240, 255 at 2.2 GHz in the band table's state (band_sel = 1), each code 3 settling and 2 measured carrier cycles, then code 0 for 4 cycles and a step to 255 with 5 cycles after it; then the model table from that run, the model in Icarus at every code, and the EVM on the model | pout_dbm, de_pct, code0_dbc, ptotal_mw, pvddh_mw, pvddl_mw, de128_pct, total_eff_pct, total_eff128_pct, step_ratio_min, vcas_step_mv, pout_CODE_dbm, lsbW_weight_lsb, lsb_weight_err_lsb, model_pout_dbm, model_error_db, evm_db |
 | encoder | A command with no corners (`rtl/run_encoder_bench.py`): the encoder drives the model at its typical table through every code, band changes and both reset states, and the reset test starts from unknown state | failures, unknown_outputs |
 | flow | A command with no corners (`flow/run_flow.py`): the stock flow from RTL to routed GDS, then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate | setup_slack_ns, hold_slack_ns, drc_violations |
-| dnl | Codes 0, 15, 16, 31, ..., 239, 240, 8 settling cycles for 16m-1 and 6 for the carry 16m, 2 measured cycles each | dnl_max_lsb, dnl_worst_code, dnl_CODE_lsb, vcas_pair_mv |
-| band | Full code at 1.7, 1.9, 2.1, 2.2, 2.3, 2.5 and 2.7 GHz in both states, 10 settling and 2 measured cycles | ripple_db, p_MHZ_sSTATE_dbm, de_MHZ_sSTATE_pct, best_MHZ_dbm |
-| stress | Full code at 1.7, 2.2 and 2.7 GHz in both states, code 128, a step from code 0 to 255 at cycle 6, 17 cycles a run; every sg13_hv and sg13_lv device of the channel, each between its own terminals | hv_max_v, lv_max_v, switch_lv_max_v, driver_lv_max_v, taper_lv_max_v |
-| startup | Cascode bias, tertiary switch and trap switch, each switch with its own level shifter, from power-up in both supply orders and both band_sel values, 600 ns; every switch gate and both latch nodes of its shifter must settle at their rails | settle_ns |
-| network_ac | AC design record of the output network at the seven band points, fundamental and third harmonic | rdiff, phase, Z at f and 3f, delivered power for a Thevenin and a current drive, efficiency, ripple_db, z3_ratio_max |
+| dnl | Codes 0, 15, 16, 31, ..., 239, 240 in the band table's state at 2.2 GHz, 8 settling cycles for 16m-1 and 6 for the carry 16m, 2 measured cycles each | dnl_max_lsb, dnl_worst_code, dnl_CODE_lsb, vcas_pair_mv |
+| band | Full code at 1.7, 1.9, 2.1, 2.3, 2.5 and 2.7 GHz in the band table's state, and in the other state at 2.3 and 2.5 GHz beside the crossover, 10 settling and 2 measured cycles | ripple_db, table_MHZ_dbm, table_MHZ_state, p_MHZ_sSTATE_dbm, de_MHZ_sSTATE_pct |
+| stress | In the band table's state: a step from code 0 to 255 after 3 cycles at 1.7, 2.2, 2.7 and 2.31 GHz and at 1.9 GHz (the worst harmonic carrier of band_sel 1), 14 cycles a run; at 2.3 GHz the same step followed by the encoder's band change to band_sel 0 and full code again; code 128 at 2.2 GHz for 17 cycles. Every sg13_hv and sg13_lv device of the channel, each between its own terminals, the bias replica and both band switches with their level shifters included | hv_max_v, lv_max_v, switch_lv_max_v, driver_lv_max_v, taper_lv_max_v |
+| misuse | The stress runs at 1.7 and 2.7 GHz in the state that the band table does not give them | hv_max_v, lv_max_v and the three lv groups |
+| stopped | clk_p held high and clk_n low while the code steps from 0 to 255 | hv_max_v, lv_max_v, the three lv groups, ivddh_ma |
+| startup | Cascode bias, tertiary switch and trap switch, each switch with its own level shifter, from power-up in both supply orders and both band_sel values, 450 ns; every switch gate and both latch nodes of its shifter must settle at their rails | settle_ns |
+| network_ac | AC design record of the output network with the trap at the band points, and the 3f, 5f and 7f drain-impedance ratios on a 10 MHz carrier grid with the worst carrier of each state | rdiff, phase, delivered power for a Thevenin and a current drive, efficiency, ripple_db, z3, z5 and z7 ratios, crossover_mhz |
 | load_line | DC sweep of one unit finger's drain | finger_ron_ohm, finger_i1v_ma, knee_v, knee_ma, vcas_v, gate_v |
+
+The stress, misuse and stopped decks are written by `benches/stimulus.py` from one template (`benches/stress.tmpl`) with the step sources, so their runs follow the band table there. The channel, dnl and band benches run at reltol 1e-3, each after a run at both tolerances, and the others at 1e-4 (doc/notes/solver-tolerance.md). Every transient deck uses the KLU solver.
 
 The dwells are counts of carrier cycles, chosen from long-dwell runs of the same benches (16 settling and 4 measured cycles a code) on the extracted netlists, before the network of this revision was adopted. Against those runs the channel at tt read 0.008 dB more output, 0.21 points less drain efficiency and a last step 0.006 higher; the band's ripple read 1.437 against 1.424 dB, each point within 0.045 dB; and with 3 settling cycles on the carry the nominal dnl carries read 0.04 to 0.07 LSB less negative, so the carry window now settles 6 cycles. The channel at 5 corners, the dnl at 2 seeds, the band and the stress at 2 temperatures each take 5 to 15 CPU minutes a run.
 

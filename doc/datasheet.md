@@ -1,6 +1,6 @@
 # Brovane polar digital power amplifier
 
-Brovane is the final stage of a sub-3 GHz polar transmitter on IHP SG13G2. You give it the phase-modulated carrier as a differential clock and the 8-bit amplitude code, and it delivers the modulated carrier into 50 ohms through a centre-tapped transformer. The transformer lies outside the drawn core and is simulated as lumped coupled coils with Q = 12 on every winding. One differential channel holds 15 thermometer MSB cells and 4 binary LSB cells on each half. Every enabled cell is switched by the carrier, so the drain current, and with it the output amplitude, follows the number of enabled cells. The transformer's tertiary coil, closed by a switched capacitor, moves the band: with band_sel = 1 the capacitor is in and the channel serves the low band, with band_sel = 0 the high band.
+Brovane is the final stage of a sub-3 GHz polar transmitter on IHP SG13G2. You give it the phase-modulated carrier as a differential clock and the 8-bit amplitude code, and it delivers the modulated carrier into 50 ohms through a centre-tapped transformer. The transformer lies outside the drawn core and is simulated as lumped coupled coils with Q = 12 on every winding. One differential channel holds 15 thermometer MSB cells and 4 binary LSB cells on each half. Every enabled cell is switched by the carrier, so the drain current, and with it the output amplitude, follows the number of enabled cells. Two switched capacitors move the band together. The transformer's tertiary coil is closed by a switched capacitor (Ct), and a differential third-harmonic trap across the drains, an inductor Ln outside the core in series with a switched capacitor Cn inside it, adds more drain capacitance at the carrier when its switch is closed. band_sel = 1 closes both switches and the channel serves the low band, band_sel = 0 opens both for the high band. The trap also holds the third harmonic of the drain voltage low in both states.
 
 The macro is delivered with an amplitude encoder in SystemVerilog, a real-number model of the channel in SystemVerilog, and a 256-QAM EVM script that runs on the model.
 
@@ -44,7 +44,20 @@ Every enable comes straight from a flip-flop, so the cell drivers never see a de
 | Code rate | | 250 | | MHz |
 | Load | | 50 | | ohm |
 
-Use band_sel = 1 from 1.7 to 2.3 GHz and band_sel = 0 from 2.1 to 2.7 GHz. The level shifters of the tertiary and trap switches are latches, and each reaches its commanded state within 100 ns of both supplies being up, in either order.
+The level shifters of the tertiary and trap switches are latches, and each reaches its commanded state within 100 ns of both supplies being up, in either order.
+
+### Band table
+
+| Carrier | band_sel | Tertiary and trap switches |
+|---|---|---|
+| 1.7 GHz up to 2.3 GHz | 1 | closed |
+| above 2.3 GHz up to 2.7 GHz | 0 | open |
+
+Every figure of this datasheet is given in the state of this table. The table is an absolute-maximum condition, not a tuning choice. In the other state the trap does not hold the third harmonic (a drain-impedance ratio of 0.57 at worst against 0.29), and at full code at ff, 2.2 V and -40 C a cascode reaches 4.04 V (misuse bench, CI run under Results), over the 3.63 V of the sg13_hv devices. Set band_sel from the carrier, never from the process or temperature, and change it only through the encoder, which holds the code at 0 for 16 ns around the change.
+
+### Stopping the carrier
+
+The code must be 0 whenever the carrier stops. Each cell is an AND of its enable and its clock phase, so a carrier that stops with clk_p high and a nonzero code holds every enabled cell of that half on at DC, with no output. At full code the stopped bench measured 207 mA from VDDH at tt and -40 C (183 mA at 85 C) and 287 mA at ff, 2.2 V and -40 C (251 mA at 85 C), with every device within its limit (the stopped_carrier rows, CI run under Results; the tt runs by `signoff sim signoff/brovane.toml stopped --corner tt`).
 
 ## Using the macro
 
@@ -155,15 +168,17 @@ Brovane carries the polar DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital Po
 | Cascode bias | thick-oxide cascode in every cell (Section IV) | an rppd from VDDH over a diode-connected replica of the cascode (7 fingers), decoupled by 100 pF of cap_cmim, with a cap_cmim from each enable to vcas that returns the charge a cell draws as it turns on | a divider made vcas a fixed fraction of VDDH, so the supply and process corners added in the cascode's overdrive and the slow corners missed 16 dBm; the replica makes vcas track the hv threshold (doc/notes/replica-cascode-bias.md) |
 | Unit cell | switch and cascode (Section II) | the same, with a diode-connected lv keeper from the switch drain to VSS | a disabled cell's switch drain otherwise floats up to 1.27 V at ff and 85 C, close to the 1.32 V lv limit (doc/notes/lv-keeper.md) |
 | Cell drivers | 2.5 V AND gates with buffers after level shifters from 1.1 V (Section II) | static CMOS gates on VDDL, with each driver on a local rail below VDDL (rppd from VDDL, cap_cmim and a bleeder) | at the fast corner VDDL equals the 1.32 V lv limit, and every lv device that swings to VDDL and overshoots exceeds it |
-| Network values | Cd 6.2 or 3.4 pF switched, Ct 2.5 or 0.6 pF, kps 0.74, kst 0.51, kpt 0.29, Lt/Ls about 0.25 (Section III) | primary 1.69 nH, secondary 2.27 nH, tertiary 2.27 nH, kps 0.77, kst 0.55, kpt 0.19, Cd 4.56 pF fixed, Co 0.71 pF, Ct 2.39 pF a half switched, Q = 12 on every winding | a 38-ohm differential drain load at 2.2 GHz with a third-harmonic impedance of 0.2 of the fundamental's, from one channel at 2 V |
-| Harmonic termination | a switched L-C trap with a transmission zero near 4 GHz in each sub-DPA (Section IV) | no trap; the drain capacitance and the network hold the third harmonic low at 2.2 GHz | the trap's switch and inductor are left for the two-channel version, in which the specification places it |
+| Network values | Cd 6.2 or 3.4 pF switched, Ct 2.5 or 0.6 pF, kps 0.74, kst 0.51, kpt 0.29, Lt/Ls about 0.25 (Section III) | primary 2.37 nH, secondary 3.93 nH, tertiary 7.21 nH (Lt/Ls 1.83), kps 0.80, kst 0.58, kpt 0.20, Cd 1.86 pF fixed, Co 0.45 pF, Ct 0.64 pF a half switched, Q = 12 on every winding | a 39-ohm differential drain load at 2.2 GHz, the band within 0.7 dB at tt in AC, and the 3f, 5f and 7f drain impedances within 0.3 of the fundamental's over the band in the serving state (doc/notes/network-trap.md) |
+| Harmonic termination | a switched L-C trap with a transmission zero near 4 GHz in each sub-DPA (Section IV) | a differential series trap across the drains, Ln 0.34 nH a half outside the core and Cn 1.45 pF a half in the trap switch cell, with a 1.95 pF capacitor from each switch node to vss; zero at 7.2 GHz closed and 9.5 GHz open | closing the tertiary alone moved the drain resonance too little to flatten the band, because the 50-ohm load dominates the secondary loop; the switched trap moves the drain reactance, as in the original, and holds the third harmonic in both states |
+| Trap switch | part of the switched trap (Section IV) | a 440 um sg13_hv switch between the two Cn halves, with its own buffered level shifter, driven by band_sel with the tertiary switch | 220 um read 17.6 ohms closed at ss and 85 C, over the 9.44 ohms that the network assumes (doc/notes/trap-switch-closed-resistance.md) |
+| Winding coupling | kps 0.74 (Section III) | kps 0.80 | the band and the passive efficiency need it; 0.80 is at the top of what stacked windings reach and is a modelling assumption with no field solution behind it |
 | Tertiary switch | single thick-oxide transistor | an 800 um sg13_hv switch with a cross-coupled static level shifter of hv devices and a buffer on each output | the switch must reach 9 ohms at ss and 85 C, and the shifter's hv devices take VDDH on every node |
 
 ## What is not modelled
 
 Supply, ground and substrate coupling are not modelled: the supplies are ideal sources and the substrate is one node. The code-zero figure therefore counts only the leakage through the disabled cells and their drivers, and a drawn macro on a real supply will read higher.
 
-The transformer is a lumped coupled-coil model with Q = 12 on every winding, and its couplings kpp and ktt between half-windings are estimates with no field solution behind them.
+The transformer and the trap inductors are lumped coils with Q = 12 on every winding at the carrier, outside the drawn core. The couplings kpp and ktt between half-windings are estimates, and kps = 0.80 between primary and secondary is an assumption at the top of what stacked windings reach. No field solution stands behind any of them.
 
 The overstress rows cover every transistor of the channel, the clock tapers and cell drivers included, each between its own terminals. The encoder's standard cells, which drive the enable pins, are outside them.
 

@@ -8,4 +8,10 @@ A transient of the same run at ff_hot and 85 C (2.3 GHz, band_sel 1, code 255 fr
 
 ## Fix
 
-A 2 um sg13_lv nMOS (MN5) from gated to vss, gated by en_n, discharges the stack node as soon as the driver is disabled. The same transient then read 1.211 V at 85 C and 1.215 V at -40 C across MP3. A disabled driver now holds gated at 0 V, so MP2 sees the rail from source to drain (1.30 V at most), within the lv limit. MN5 is small against the header, so the crowbar current while en_n passes mid-rail lasts a few tens of picoseconds. The stress decks measure MN5 with the driver's other devices.
+The stack node must neither float nor sit at a rail while the driver is disabled.
+
+1. A 2 um nMOS from gated to vss, gated by en_n, removed the lift (1.211 V at 85 C and 1.215 V at -40 C across MP3 in the same transient). Held at vss, though, the node was kicked about 0.2 V below vss by nx through MP3's overlap capacitance, and MP2 then saw 1.485 V at -40 C and 1.512 V at 85 C in every run of the stress bench.
+2. The same nMOS to the bleeder's mid point (about half the rail) removed the kick, but while en_n was still rising its gate drive above mid was too small, and the band change read 1.403 V at -40 C and 1.324 V at 85 C across MP3 (stress bench).
+3. A 4 um sg13_lv pMOS (MP5) from gated to the bleeder's mid point, gated by en_div and with its body on the rail, is the fix. en_div falls before en_n rises, so MP5 is fully on while the header turns off, and it holds the node at mid in both directions for as long as the driver is disabled. When the driver is enabled, en_div sits at 0.95 of VDDL, within a few tens of millivolts of the rail, and MP5 is off. A transient of the band change (2.3 GHz, ff, 2.5 ns after the enables fall) read at most 1.2987 V at -40 C and 1.2926 V at 85 C over every device of the drivers of MSB cell 2 and LSB b0 on the n half, the figures of the steady runs. Both MP2 and MP3 see about half the rail while the driver is disabled.
+
+The stress decks measure MP5 with the driver's other devices.

@@ -19,3 +19,15 @@ A full-code run from rest at ff and -40 C, 1.7 GHz in the open tertiary state (t
 ## Outcome
 
 Attempt 4 is the design. It meets the row at 85 C and misses it by 0.17 V at -40 C, where the cells are strongest. With band_sel matching the carrier the cascode peaks at 3.66 V (1.7 GHz, closed state); the 3.80 V comes from 1.7 GHz with the switch open, which the row covers because a wrong band_sel must not break a device. The band bench gives 1.71 dB with this network against 1.44 dB with the first one, and the band row was open with both. A drain peak of about 4.5 V or less, with the switch drain near 0.9 V, is what the row needs.
+
+## With the switched trap
+
+The trap network replaces the fixed drain tank, and the stress bench now runs every condition in the band table's state: a step from code 0 to 255 at 1.7, 2.2, 2.7 and 2.31 GHz and at the worst harmonic carrier (1.9 GHz), a band change at full code through the encoder's sequence at 2.3 GHz, and code 128. Three network candidates were run in transient (doc/notes/network-trap.md gives their values, AC figures and waveforms):
+
+| Attempt | Network | Band at tt | Cascode at ff, -40 C, serving state | ss_hot at 2.2 GHz, band_sel 1 |
+|---|---|---|---|---|
+| 5 | review trial values with the trap | 0.45 dB | 3.96 V (2.7 GHz, first cycle), open trap switch 4.04 V | 16.56 dBm |
+| 6 | search over 1f to 7f with the wrong state weighted (adopted) | 0.56 dB | 3.93 V (2.7 GHz, first cycle), open trap switch 3.49 V | 16.28 dBm |
+| 7 | attempt 5 with a 1.70 pF node capacitor | 0.49 dB | 3.71 V at 2.2 GHz, other points not run | 16.53 dBm |
+
+Those figures come from transients of the channel with the first stress bench. The present stress bench gives the adopted network 3.999 V at ff and -40 C, on the cascode of LSB cell b0 in the first cycles after the step at 2.7 GHz with band_sel 0, and 3.613 V at 85 C, within the row (`signoff sim signoff/brovane.toml stress --corner ff_hot`, run with the cell array and both switches extracted). The trap closes the band and the third harmonic, but at ff and -40 C the cells bottom the drains, the even harmonics (common mode, which the differential trap does not touch) add 0.2 to 0.4 V, and the step from code 0 to 255 adds 0.25 to 0.45 V in the first cycle after it. The row needs the steady drain under about 4.45 V there, or a higher cascode source at equal drive, which the narrower cascode with a 3-finger replica of the review's trial gave at the cost of 1 dB at ss_hot. The row stays open.
