@@ -99,13 +99,13 @@ endif
 test: netlists layout extract stimulus-check unit-tests signoff
 
 # Repeat the dnl run over 40 fixed mismatch seeds at ss_cold and record the yield
-# A seed takes about 20 CPU minutes, so the run stays outside CI.
+# A seed takes about 17 CPU minutes, so the run stays outside CI.
 YIELD_SEEDS ?= 40
 YIELD_JOBS ?= 5
 YIELD_DIR := build/yield
 
 yield: netlists layout extract
-	@echo "yield: dnl bench at ss_cold over $(YIELD_SEEDS) seeds, $(YIELD_JOBS) at a time, about 20 CPU minutes a seed"
+	@echo "yield: dnl bench at ss_cold over $(YIELD_SEEDS) seeds, $(YIELD_JOBS) at a time, about 17 CPU minutes a seed"
 	$(SIGNOFF) sim signoff/brovane.toml dnl --corner ss_cold --samples $(YIELD_SEEDS) -j $(YIELD_JOBS) --out $(YIELD_DIR)
 	$(PYTHON) tools/dnl_yield.py $(YIELD_DIR) doc/yield.csv
 

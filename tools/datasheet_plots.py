@@ -89,7 +89,7 @@ def dbm(phasor, load_ohm=50.0):
 def plot_band(band, out):
     figures = figures_of(band / "post.log")
     fig, (left, right) = plt.subplots(1, 2)
-    for state, label in ((1, "band_sel 1 (Ct in)"), (0, "band_sel 0")):
+    for state, label in ((1, "band_sel 1 (Ct and Cn in)"), (0, "band_sel 0")):
         mhz = [value for value in BAND_MHZ if f"p_{value}_s{state}_dbm" in figures]
         left.plot([value / 1e3 for value in mhz], [figures[f"p_{value}_s{state}_dbm"] for value in mhz],
                   "o-", label=label)

@@ -1,10 +1,10 @@
 # Brovane
 
-Brovane is a polar digital power amplifier (DPA) macro for IHP SG13G2. It is one differential channel with an 8-bit amplitude code, 15 thermometer MSB cells and 4 binary LSB cells on each half, and it is meant as the final stage of a sub-3 GHz transceiver, at least 16 dBm into 50 ohms from 1.7 to 2.7 GHz. Every enabled cell is switched by the phase-modulated carrier, so the drains carry the carrier with an amplitude set by the code. A centre-tapped transformer combines the two halves into the 50-ohm load. A tertiary coil, coupled to the secondary and closed by a switched capacitor, moves the effective secondary inductance and so the band: band_sel = 1 closes the switch for the low band (1.7 to 2.3 GHz), band_sel = 0 opens it for the high band (2.1 to 2.7 GHz).
+Brovane is a polar digital power amplifier (DPA) macro for IHP SG13G2. It is one differential channel with an 8-bit amplitude code, 15 thermometer MSB cells and 4 binary LSB cells on each half, and it is meant as the final stage of a sub-3 GHz transceiver, at least 16 dBm into 50 ohms from 1.7 to 2.7 GHz. Every enabled cell is switched by the phase-modulated carrier, so the drains carry the carrier with an amplitude set by the code. A centre-tapped transformer combines the two halves into the 50-ohm load. The band is moved by two switched capacitors that band_sel drives together: a tertiary coil, coupled to the secondary and closed by a switched capacitor, and a differential third-harmonic trap across the drains (an inductor outside the core in series with a switched capacitor inside it). band_sel = 1 closes both for the low band (1.7 to 2.3 GHz), band_sel = 0 opens both for the high band (above 2.3 GHz to 2.7 GHz), and every figure is given in that band table's state.
 
 The design adapts the 40-nm DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital Power Amplifier Using Reconfigurable Power-Combining Transformer" (Sections II to IV) to one channel on SG13G2. Its limits are those of the specification, held in `signoff/brovane.limits.toml`.
 
-Every row of the specification is met in the CI run under Results except two, which stay open in `signoff/pending`: band flatness (1.37 dB at tt against 1 dB) and the hv overstress (3.91 V at ff, -40 C against 3.63 V). Output power and drain efficiency are met at every corner, the slow corners included (16.67 dBm and 29.9% at ss_hot, extracted array and switch, schematic drivers and bias). That CI run took 215 CPU minutes, over the project's 180-minute budget, and four benches took over 20 CPU minutes each (CPU time, below).
+Every row of the specification is met in the CI run under Results except the hv overstress (4.008 V at ff and -40 C against 3.63 V), which stays open in `signoff/pending` with its attempts. Band flatness is met at tt on transistors (0.565 dB with the trap, 1.37 dB before it). Output power and drain efficiency are met at 2.2 GHz in the band table's state at every corner (16.27 dBm and 27.3% at ss_hot), and every lv device stays within 1.32 V in every stress condition (1.299 V). The specification's 16 dBm over the band is shown at tt by the band row. At the slow corners (`make band-slow`, in the datasheet) every band point reaches it at ss_cold, and every point but 2.7 GHz at ss_hot, where the output is 15.43 dBm.
 
 ## Block diagram
 
@@ -169,7 +169,7 @@ The encoder bench drives the model through the encoder with the typical table (`
 
 ## Yield
 
-`make yield` runs the dnl bench at ss_cold over 40 fixed mismatch seeds on the extracted array (`signoff sim ... --samples 40`), then `tools/dnl_yield.py` writes `doc/yield.csv` (seed, dnl_max_lsb, worst carry, pass or fail and the 15 carry DNL values) and prints the yield with the failing seeds. A seed takes about 16 to 21 CPU minutes, so the run stays outside CI. `doc/yield.csv` holds the run made on the drawn array of commit 28114a8, with the divider bias and the previous LSB dummies. It passed 38 of 40 seeds: seed 10 read 0.591 LSB at the carry to code 240 and seed 31 read 0.574 LSB at the carry to code 32, and every carry read about 0.25 LSB negative on average. The LSB dummies now carry the Miller charge of a real switch, which centres the carries (the two seeds of the dnl row average +0.099 and -0.100 LSB in the CI run under Results, doc/notes/dnl-yield-carry-offset.md). The 40-seed run was not repeated on the present netlists, so `doc/yield.csv` does not describe them.
+`make yield` runs the dnl bench at ss_cold over 40 fixed mismatch seeds on the extracted array (`signoff sim ... --samples 40`), then `tools/dnl_yield.py` writes `doc/yield.csv` (seed, dnl_max_lsb, worst carry, pass or fail and the 15 carry DNL values) and prints the yield with the failing seeds. A seed took about 17 CPU minutes at the dnl bench's reltol of 1e-3 in its tolerance run, so the run stays outside CI. `doc/yield.csv` holds the run made on the drawn array of commit 28114a8, with the divider bias and the previous LSB dummies. It passed 38 of 40 seeds: seed 10 read 0.591 LSB at the carry to code 240 and seed 31 read 0.574 LSB at the carry to code 32, and every carry read about 0.25 LSB negative on average. The LSB dummies now carry the Miller charge of a real switch, which centres the carries (doc/notes/dnl-yield-carry-offset.md). The 40-seed run was not repeated on the present netlists, with the replica bias, the keeper, the resized dummies and the trap, so `doc/yield.csv` does not describe them, and `signoff/pending` says so.
 
 ## Open items
 

@@ -30,4 +30,4 @@ The trap network replaces the fixed drain tank, and the stress bench now runs ev
 | 6 | search over 1f to 7f with the wrong state weighted (adopted) | 0.56 dB | 3.93 V (2.7 GHz, first cycle), open trap switch 3.49 V | 16.28 dBm |
 | 7 | attempt 5 with a 1.70 pF node capacitor | 0.49 dB | 3.71 V at 2.2 GHz, other points not run | 16.53 dBm |
 
-Those figures come from transients of the channel with the first stress bench. The present stress bench gives the adopted network 3.999 V at ff and -40 C, on the cascode of LSB cell b0 in the first cycles after the step at 2.7 GHz with band_sel 0, and 3.613 V at 85 C, within the row (`signoff sim signoff/brovane.toml stress --corner ff_hot`, run with the cell array and both switches extracted). The trap closes the band and the third harmonic, but at ff and -40 C the cells bottom the drains, the even harmonics (common mode, which the differential trap does not touch) add 0.2 to 0.4 V, and the step from code 0 to 255 adds 0.25 to 0.45 V in the first cycle after it. The row needs the steady drain under about 4.45 V there, or a higher cascode source at equal drive, which the narrower cascode with a 3-finger replica of the review's trial gave at the cost of 1 dB at ss_hot. The row stays open.
+Those figures come from transients of the channel with the first stress bench. In the CI run of f002253 the present stress bench gives the adopted network 4.008 V at ff and -40 C, on the cascode of LSB cell b0 after the step at 2.31 GHz with band_sel 0 (3.958 V at 2.7 GHz, 3.899 V at 2.2 GHz with band_sel 1), and 3.615 V at 85 C, within the row, with the cell array and both switches extracted. The trap closes the band and the third harmonic, but at ff and -40 C the cells bottom the drains, the even harmonics (common mode, which the differential trap does not touch) add 0.2 to 0.4 V, and the step from code 0 to 255 adds 0.25 to 0.45 V in the first cycle after it. The row needs the steady drain under about 4.45 V there, or a higher cascode source at equal drive, which the narrower cascode with a 3-finger replica of the review's trial gave at the cost of 1 dB at ss_hot. The row stays open.
