@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Run the channel at the typical corner and print its figures
 # Say how long the channel takes, because it prints nothing until its figures.
 main: netlists layout extract
-	@echo "main: channel bench at tt (signoff sim), about 15 CPU minutes with no output until its figures"
+	@echo "main: channel bench at tt (signoff sim), about 8 CPU minutes with no output until its figures"
 	$(SIGNOFF) sim signoff/brovane.toml channel --corner tt
 
 # Copy the model table of the typical channel run into model/tables
@@ -83,7 +83,7 @@ extract: netlists layout
 
 # Judge every configuration, then print what is still open
 signoff: netlists layout extract
-	@echo "signoff: judging $(words $(CONFIGS)) configurations, about 50 minutes of wall time and 215 CPU minutes on 8 cores"
+	@echo "signoff: judging $(words $(CONFIGS)) configurations, about 60 minutes of wall time and 250 CPU minutes on 8 cores"
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -94,7 +94,7 @@ signoff: netlists layout extract
 # Announce the whole test before its first prerequisite runs
 # A target without commands prints nothing of its own, so the line is printed while make reads this file.
 ifneq ($(filter test,$(MAKECMDGOALS)),)
-$(info test: netlists, layout, extraction, schedule check, unit tests and signoff, about 50 minutes of wall time and 215 CPU minutes on 8 cores)
+$(info test: netlists, layout, extraction, schedule check, unit tests and signoff, about 60 minutes of wall time and 250 CPU minutes on 8 cores)
 endif
 test: netlists layout extract stimulus-check unit-tests signoff
 

@@ -22,57 +22,62 @@ Every row of the specification is met in the CI run under Results except the hv 
 
 ## Results
 
-The cell array and the tertiary switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), the tertiary switch and its level shifter from Magic's. The clock tapers, cell drivers and cascode bias are schematics with estimated wire loads, and the Source column says so for each row, as signoff's notes give it. The figures come from the clean-clone CI run of commit 916d17e (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 3175 s of wall time on 8 cores), and `tools/results_table.py` wrote the table from that run's report.json. It takes each status from signoff's report and judges nothing itself. The model rows come from the real-number model built from the same run's table at each corner, and the encoder rows have no corner and stand in the tt column.
+The cell array, the tertiary switch and the trap switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), each switch and its level shifter from Magic's. The clock tapers, cell drivers and cascode bias are schematics with estimated wire loads, and the Source column says so for each row, as signoff's notes give it. The figures come from the clean-clone CI run of commit f002253 (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 3604 s of wall time on 8 cores), and `tools/results_table.py` wrote the table from that run's report.json. It takes each status from signoff's report and judges nothing itself. The model rows come from the real-number model built from the same run's table at each corner, and the encoder rows have no corner and stand in the tt column. Every row is judged in the band table's state (band_sel 1 at 2.2 GHz).
 
 | Row | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| output_power | channel.pout_dbm | at least 16 dBm | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 20.44 | 16.67 | 17.66 | 21.64 | 20.8 | met |
-| drain_efficiency | channel.de_pct | at least 25 % | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 39.27 | 29.87 | 36.42 | 38.07 | 44.01 | met |
-| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 1.368 |  |  |  |  | open |
-| dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  | 0.1923, 0.2044 |  |  | met |
-| code_zero | channel.code0_dbc | at most -40 dBc | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | -65.58 | -65.18 | -66.14 | -64.97 | -63.86 | met |
-| overstress_hv | stress.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 3.912, 3.553 |  | open |
-| overstress_lv | stress.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.299, 1.293 |  | met |
-| supply_power | channel.ptotal_mw | at most 420 mW | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 377.1 |  |  |  |  | met |
-| model_agreement | channel.model_error_db | at most 0.5 dB | model against transistors; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.04056 | 0.01673 | 0.0169 | 0.02351 | 0.05585 | met |
-| function_typical | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4368 |  |  |  |  | met |
-| function | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4368 | 0.8322 | 0.8408 | 0.3016 | 0.604 | met |
-| startup | startup.settle_ns | at most 100 ns | extracted tertiary_switch; schematic cascode_bias | 2.647 to 3.245 (4 values) | 3.065 to 3.812 (4 values) | 2.683 to 3.365 (4 values) | 2.606 to 3.13 (4 values) | 2.362 to 2.885 (4 values) | met |
+| output_power | channel.pout_dbm | at least 16 dBm | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 20.08 | 16.27 | 17.05 | 21.41 | 20.31 | met |
+| drain_efficiency | channel.de_pct | at least 25 % | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 36 | 27.3 | 31.63 | 35.22 | 38.05 | met |
+| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.5647 |  |  |  |  | met |
+| dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  | 0.2468, 0.2209 |  |  | met |
+| code_zero | channel.code0_dbc | at most -40 dBc | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | -65.62 | -65.08 | -65.72 | -65.11 | -63.75 | met |
+| overstress_hv | stress.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 4.008, 3.615 |  | open |
+| overstress_lv | stress.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.299, 1.293 |  | met |
+| supply_power | channel.ptotal_mw | at most 420 mW | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 378.4 |  |  |  |  | met |
+| model_agreement | channel.model_error_db | at most 0.5 dB | model against transistors; command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.03605 | 0.01819 | 0.02186 | 0.02342 | 0.0563 | met |
+| function_typical | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4535 |  |  |  |  | met |
+| function | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4535 | 0.8184 | 0.8127 | 0.3457 | 0.5673 | met |
+| startup | startup.settle_ns | at most 100 ns | extracted tertiary_switch, trap_switch; schematic cascode_bias | 5.359 to 6.451 (4 values) | 6.513 to 7.617 (4 values) | 5.316 to 6.359 (4 values) | 5.41 to 6.479 (4 values) | 2.586 to 3.255 (4 values) | met |
 | encoder_bench | encoder.failures | at most 0 | command encoder, no corners | 0 |  |  |  |  | met |
 | encoder_reset | encoder.unknown_outputs | at most 0 | command encoder, no corners | 0 |  |  |  |  | met |
-| encoder_setup_slack | flow.setup_slack_ns | at least 0 ns | command flow, no corners | 1.211 |  |  |  |  | met |
-| encoder_hold_slack | flow.hold_slack_ns | at least 0 ns | command flow, no corners | 0.1454 |  |  |  |  | met |
+| encoder_setup_slack | flow.setup_slack_ns | at least 0 ns | command flow, no corners | 1.151 |  |  |  |  | met |
+| encoder_hold_slack | flow.hold_slack_ns | at least 0 ns | command flow, no corners | 0.1359 |  |  |  |  | met |
 | encoder_route | flow.drc_violations | at most 0 | command flow, no corners | 0 |  |  |  |  | met |
-| evm_256qam | channel.evm_db | at most -30 dB | model; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | -50.38 | -51.6 | -51.65 | -48.92 | -51.23 | met on the schematic (stretch) |
-| drain_efficiency_code128 | channel.de128_pct | at least 15 % | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 24.05 |  |  |  |  | met on the schematic (stretch) |
-| lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.02193 |  |  |  |  | met |
+| evm_256qam | channel.evm_db | at most -30 dB | model; command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | -50.33 | -51.57 | -51.56 | -49.2 | -51.12 | met on the schematic (stretch) |
+| drain_efficiency_code128 | channel.de128_pct | at least 15 % | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 22.18 |  |  |  |  | met on the schematic (stretch) |
+| lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table; command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.02191 |  |  |  |  | met |
+| hv_wrong_state | misuse.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 4.034, 3.644 |  | missed on the schematic (stretch) |
+| stopped_carrier_hv | stopped.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 2.889, 2.569 |  | met |
+| stopped_carrier_lv | stopped.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.292, 1.292 |  | met |
 
-At tt the full-code output is 20.44 dBm with 39.3% drain efficiency, 282.0 mW from VDDH and 95.2 mW from VDDL, and code 128 gives 16.13 dBm. At 2.2 GHz the high-band state (band_sel = 0) gives the better output at ss_hot, ss_cold and sf_cold and the low-band state at tt and ff_hot. The output and efficiency rows take the better state, as the specification asks, while the staircase and the model use the low-band state. The model reads the low-band full-code output within 0.056 dB of the transistors at every corner, and the 256-QAM EVM after lookup predistortion is -48.9 dB at worst (ff_hot). The vcas excursion at a step from code 0 to 255 is -16.9 mV at tt (vcas_step_mv, a small rise, doc/notes/vcas-charge-cancellation.md). The two dnl seeds read 0.192 and 0.204 LSB, and their carries average +0.099 and -0.100 LSB. The band bench gives the better state's output from 19.09 dBm (2.7 GHz) to 20.45 dBm (2.1 GHz). The hv peak is the cascode Vds at ff_hot, -40 C, at 1.7 GHz, and the lv peak is the clock inverter of a cell driver at 1.299 V, with the unit-cell switches at 1.260 V. Code zero reads -63.9 to -66.1 dBc, 30 to 40 dB higher than with the previous drivers, because a disabled cell's clock inverter keeps switching and couples into its clamped switch gate (doc/notes/cells-logic-overstress-local-rails.md).
+At tt the full-code output is 20.08 dBm with 36.0% drain efficiency, 283.2 mW from VDDH and 95.1 mW from VDDL, and code 128 gives 15.78 dBm. Output over all supply power is 26.9% at full code and 15.2% at code 128 (total_eff_pct and total_eff128_pct). The model reads the full-code output within 0.036 dB of the transistors at tt, and the 256-QAM EVM after lookup predistortion is -49.2 dB at worst (ff_hot). The vcas excursion at a step from code 0 to 255 is -17.0 mV at tt (vcas_step_mv, a small rise). The two dnl seeds read 0.247 and 0.221 LSB. The band bench gives 19.60 to 20.16 dBm over the six points in the band table's state at tt. The hv peak is the cascode of LSB cell b0 at ff and -40 C after a step from code 0 to 255 at 2.31 GHz with band_sel 0 (4.008 V), and 3.615 V at 85 C. The lv peak is 1.299 V in a cell driver's output stage, with the unit-cell switches at 1.253 V. In the state that the band table does not give 1.7 and 2.7 GHz the cascode reaches 4.034 V at -40 C (the stretch row hv_wrong_state), which is why the band table is an absolute-maximum condition. With the carrier stopped high at full code the channel draws 287 mA from VDDH at ff and -40 C (251 mA at 85 C), and every device stays within its limit (2.89 V hv, 1.292 V lv). Code zero reads -63.7 to -65.7 dBc.
 
-The two drawn blocks pass their own configurations in the same run: `signoff/cell_array.toml` (drc, lvs, pex, the LSB weights over five mismatch samples at three corners, and the missing-via fault caught by lvs) and `signoff/tertiary_switch.toml` (drc, lvs, pex, and the closed switch's series resistance at four corners, 9 ohms or less). The faults check of brovane.toml passes with its three faults: the level shifter's swapped gates (caught by startup from the latch nodes, behind the restored buffer), the LSB2 and LSB4 cells swapped (lsb_weights read 2.02 LSB) and the thermometer decode off by one (the encoder bench counted 481 failures).
+The three drawn blocks pass their own configurations in the same run: `signoff/cell_array.toml` (drc, lvs, pex, the LSB weights over five mismatch samples at three corners, and the missing-via fault caught by lvs), `signoff/tertiary_switch.toml` and `signoff/trap_switch.toml` (drc, lvs, pex, and each closed switch's series resistance at four corners, 9 and 9.44 ohms or less). The faults check of brovane.toml passes with its three faults: the level shifters' swapped gates (caught by startup from the latch nodes, behind the buffers), the LSB2 and LSB4 cells swapped (lsb_weights) and the thermometer decode off by one (the encoder bench).
 
-The cascode bias, the keeper, the drivers and the carry fix each have a note in `doc/notes/` (replica-cascode-bias, lv-keeper, cells-logic-overstress-local-rails, dnl-yield-carry-offset), and the load line of the unit finger is in `doc/load_line.md`.
+The trap, the network search, the cascode bias, the keeper, the drivers and the carry fix each have a note in `doc/notes/` (network-trap, trap-switch-closed-resistance, cell-driver-stack-node, replica-cascode-bias, lv-keeper, cells-logic-overstress-local-rails, dnl-yield-carry-offset), and the load line of the unit finger is in `doc/load_line.md`.
 
 ### Crossed corners
 
-The short benches and the channel were run once, outside CI, at corners that cross the locked ones: ff at 85 C and at -40 C with the low supplies (1.8 V, 1.08 V), ss at 85 C with the fast passives (bcs), and ff at 85 C and 2.2 V with the slow passives (wcs). These runs were made on the revision before the present network and tertiary switch, with `signoff sim benches/crossing.toml BENCH` (that configuration holds the crossed corners and is not part of `make test`). Every block worked there. Start-up settled in 20 to 33 ns, the function row held (last step 0.48 to 0.91) and code zero stayed under -101 dBc. The output and efficiency at ss with fast passives (14.49 dBm, 21.1%) missed like the locked slow corners. The closed 400 um tertiary switch measured 11.9 ohms at ss and 85 C, over its own 9-ohm row, so its configuration gained an ss_hot corner and the switch is now 800 um wide, which meets that row.
+The short benches and the channel were run once, outside CI, at corners that cross the locked ones: ff at 85 C and at -40 C with the low supplies (1.8 V, 1.08 V), ss at 85 C with the fast passives (bcs), and ff at 85 C and 2.2 V with the slow passives (wcs). These runs were made on a revision before the trap, the present network and the present tertiary switch, and were not repeated on this one, with `signoff sim benches/crossing.toml BENCH` (that configuration holds the crossed corners and is not part of `make test`). Every block worked there. Start-up settled in 20 to 33 ns, the function row held (last step 0.48 to 0.91) and code zero stayed under -101 dBc. The output and efficiency at ss with fast passives (14.49 dBm, 21.1%) missed like the locked slow corners. The closed 400 um tertiary switch measured 11.9 ohms at ss and 85 C, over its own 9-ohm row, so its configuration gained an ss_hot corner and the switch is now 800 um wide, which meets that row.
 
 ### CPU time
 
-CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). The whole run took 214.6 CPU minutes of user time and 1.2 of system time (the `.ci/run` log), over the 180 of the budget, and the band, dnl and stress runs each took over 20 CPU minutes. Three other simulations shared the machine during part of that run. A second clean-clone run of a later commit, alone on the machine, was stopped before it finished, but its channel runs already took 622 to 1037 CPU-s, more than the ones below, so the CPU time of one deck varies by 10 to 20% from run to run and the budget is missed either way. Most of the growth over the previous revision's 156 CPU minutes comes from the new cell drivers and tapers (about 160 more transistors in every channel simulation) and the 130 keepers. The budget is not met in this revision. The stress bench now stops after 17 carrier cycles, which gave the same peaks as 20 cycles within 0.2 mV.
+CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). `.ci/run` first times the reference deck (`benches/reference.sp`, 12 ns of the channel at full code at tt with KLU and reltol 1e-4) on the quiet machine, 215.7 CPU-s in that run, and states the run in multiples of it (`tools/cpu_budget.py`). The test command took 14,787 CPU-s, 68.6 times the reference, over the budget of 60 times and the aim of 50. The longest run, the stress bench at -40 C, took 1577 CPU-s, 7.3 times the reference, within the 8 times allowed for one run. The budget of the whole run is not met in this revision. The stress bench (3042 CPU-s for both temperatures), the channel (2612), the dnl (2416), the start-up runs under the planted level-shifter fault (2100) and the start-up runs themselves (1800) take most of it. The trap raised the reference deck itself from 171 to 216 CPU-s, and the start-up bench, which now holds both switches, from 33 to 53 CPU-s to 77 to 102 CPU-s a run.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
-| channel (ngspice, model and EVM) | 940 | 523 | 553 | 931 | 642 |
-| dnl, two seeds | | | 1231, 1293 | | |
-| band | 1242 | | | | |
-| stress, -40 and 85 C | | | | 1244, 1214 | |
-| startup, four supply combinations | 32.6 to 53.4 over all corners | | | | |
-| encoder (no corner) | 0.2 | | | | |
-| flow (no corner) | 79 | | | | |
-| startup under the planted level-shifter fault | 32.1 to 55.5 over all corners | | | | |
-| channel under the planted LSB swap | 899 | | | | |
-| encoder under the planted decode fault | 0.3 | | | | |
+| channel (ngspice at reltol 1e-3, model and EVM) | 498 | 514 | 554 | 526 | 520 |
+| dnl, two seeds (reltol 1e-3) | | | 1228, 1187 | | |
+| band (reltol 1e-3) | 579 | | | | |
+| stress, -40 and 85 C | | | | 1577, 1465 | |
+| misuse, -40 and 85 C | | | | 342, 349 | |
+| stopped, -40 and 85 C | | | | 109, 109 | |
+| startup, four supply combinations | 77 to 102 over all corners | | | | |
+| encoder (no corner) | 0.5 | | | | |
+| flow (no corner) | 125 | | | | |
+| startup under the planted level-shifter fault | 87 to 129 over all corners | | | | |
+| channel under the planted LSB swap | 606 | | | | |
+| encoder under the planted decode fault | 0.8 | | | | |
 
 ## Ports
 

@@ -77,64 +77,69 @@ Every figure in the tables below comes from one CI run, named under the first ta
 | ff_hot | ff | 2.2 V | 1.32 V | 85 C | best case |
 | sf_cold | sf | 2.2 V | 1.08 V | -40 C | typical |
 
-The source column says where each figure comes from. "Extracted" means the cell array and the tertiary switch are simulated from their drawn layouts, with the drivers, clock tapers and cascode bias as schematics and the transformer as its lumped model. "Model" means the real-number model, built from the same run's transistor table at that corner.
+The source column says where each figure comes from. "Extracted" means the cell array and both band switches are simulated from their drawn layouts, with the drivers, clock tapers and cascode bias as schematics and the transformer and trap inductors as their lumped model. "Model" means the real-number model, built from the same run's transistor table at that corner.
 
 | Row | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| output_power | channel.pout_dbm | at least 16 dBm | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 20.44 | 16.67 | 17.66 | 21.64 | 20.8 | met |
-| drain_efficiency | channel.de_pct | at least 25 % | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 39.27 | 29.87 | 36.42 | 38.07 | 44.01 | met |
-| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 1.368 |  |  |  |  | open |
-| dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  | 0.1923, 0.2044 |  |  | met |
-| code_zero | channel.code0_dbc | at most -40 dBc | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | -65.58 | -65.18 | -66.14 | -64.97 | -63.86 | met |
-| overstress_hv | stress.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 3.912, 3.553 |  | open |
-| overstress_lv | stress.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.299, 1.293 |  | met |
-| supply_power | channel.ptotal_mw | at most 420 mW | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 377.1 |  |  |  |  | met |
-| model_agreement | channel.model_error_db | at most 0.5 dB | model against transistors; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.04056 | 0.01673 | 0.0169 | 0.02351 | 0.05585 | met |
-| function_typical | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4368 |  |  |  |  | met |
-| function | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4368 | 0.8322 | 0.8408 | 0.3016 | 0.604 | met |
-| startup | startup.settle_ns | at most 100 ns | extracted tertiary_switch; schematic cascode_bias | 2.647 to 3.245 (4 values) | 3.065 to 3.812 (4 values) | 2.683 to 3.365 (4 values) | 2.606 to 3.13 (4 values) | 2.362 to 2.885 (4 values) | met |
+| output_power | channel.pout_dbm | at least 16 dBm | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 20.08 | 16.27 | 17.05 | 21.41 | 20.31 | met |
+| drain_efficiency | channel.de_pct | at least 25 % | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 36 | 27.3 | 31.63 | 35.22 | 38.05 | met |
+| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.5647 |  |  |  |  | met |
+| dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  | 0.2468, 0.2209 |  |  | met |
+| code_zero | channel.code0_dbc | at most -40 dBc | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | -65.62 | -65.08 | -65.72 | -65.11 | -63.75 | met |
+| overstress_hv | stress.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 4.008, 3.615 |  | open |
+| overstress_lv | stress.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.299, 1.293 |  | met |
+| supply_power | channel.ptotal_mw | at most 420 mW | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 378.4 |  |  |  |  | met |
+| model_agreement | channel.model_error_db | at most 0.5 dB | model against transistors; command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.03605 | 0.01819 | 0.02186 | 0.02342 | 0.0563 | met |
+| function_typical | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4535 |  |  |  |  | met |
+| function | channel.step_ratio_min | at least 0.25 | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.4535 | 0.8184 | 0.8127 | 0.3457 | 0.5673 | met |
+| startup | startup.settle_ns | at most 100 ns | extracted tertiary_switch, trap_switch; schematic cascode_bias | 5.359 to 6.451 (4 values) | 6.513 to 7.617 (4 values) | 5.316 to 6.359 (4 values) | 5.41 to 6.479 (4 values) | 2.586 to 3.255 (4 values) | met |
 | encoder_bench | encoder.failures | at most 0 | command encoder, no corners | 0 |  |  |  |  | met |
 | encoder_reset | encoder.unknown_outputs | at most 0 | command encoder, no corners | 0 |  |  |  |  | met |
-| encoder_setup_slack | flow.setup_slack_ns | at least 0 ns | command flow, no corners | 1.211 |  |  |  |  | met |
-| encoder_hold_slack | flow.hold_slack_ns | at least 0 ns | command flow, no corners | 0.1454 |  |  |  |  | met |
+| encoder_setup_slack | flow.setup_slack_ns | at least 0 ns | command flow, no corners | 1.151 |  |  |  |  | met |
+| encoder_hold_slack | flow.hold_slack_ns | at least 0 ns | command flow, no corners | 0.1359 |  |  |  |  | met |
 | encoder_route | flow.drc_violations | at most 0 | command flow, no corners | 0 |  |  |  |  | met |
-| evm_256qam | channel.evm_db | at most -30 dB | model; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | -50.38 | -51.6 | -51.65 | -48.92 | -51.23 | met on the schematic (stretch) |
-| drain_efficiency_code128 | channel.de128_pct | at least 15 % | command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 24.05 |  |  |  |  | met on the schematic (stretch) |
-| lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table; command channel; extracted cell_array, tertiary_switch; schematic clock_driver, cell_driver, cascode_bias | 0.02193 |  |  |  |  | met |
+| evm_256qam | channel.evm_db | at most -30 dB | model; command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | -50.33 | -51.57 | -51.56 | -49.2 | -51.12 | met on the schematic (stretch) |
+| drain_efficiency_code128 | channel.de128_pct | at least 15 % | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 22.18 |  |  |  |  | met on the schematic (stretch) |
+| lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table; command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.02191 |  |  |  |  | met |
+| hv_wrong_state | misuse.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 4.034, 3.644 |  | missed on the schematic (stretch) |
+| stopped_carrier_hv | stopped.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 2.889, 2.569 |  | met |
+| stopped_carrier_lv | stopped.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.292, 1.292 |  | met |
 
-The table was written by `tools/results_table.py` from the report of the clean-clone CI run of commit 916d17e (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 3175 s of wall time on 8 cores and 214.6 CPU minutes). Each status and source is signoff's own. The encoder rows have no corner and stand in the tt column. The dnl cell holds the two fixed mismatch seeds of the row, the overstress cells the runs at -40 C and then 85 C, and a startup cell the range over its four supply combinations (VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V). The output and efficiency rows take the better band state at 2.2 GHz, which is band_sel 0 at ss_hot, ss_cold and sf_cold and band_sel 1 at tt and ff_hot.
+The table was written by `tools/results_table.py` from the report of the clean-clone CI run of commit f002253 (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 3604 s of wall time on 8 cores). Each status and source is signoff's own. The encoder rows have no corner and stand in the tt column. The dnl cell holds the two fixed mismatch seeds of the row, the overstress, stopped-carrier and wrong-state cells the runs at -40 C and then 85 C, and a startup cell the range over its four supply combinations (VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V). Every row takes the band table's state, band_sel 1 at 2.2 GHz.
 
-Other figures of the same run:
+Other figures of the same run, all in the band table's state at 2.2 GHz (band_sel 1):
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | sf_cold | Source |
 |---|---|---|---|---|---|---|
-| VDDH power at full code (mW) | 282.0 | 155.4 | 160.1 | 383.1 | 273.4 | extracted array and switch |
-| VDDL power at full code (mW) | 95.2 | 63.5 | 59.5 | 142.1 | 65.3 | extracted array and switch |
-| Output at code 128 (dBm) | 16.13 | 10.92 | 11.60 | 18.56 | 15.50 | extracted array and switch |
-| Model output at full code, band_sel 1 (dBm) | 20.48 | 16.56 | 17.27 | 21.66 | 20.78 | model |
-| LSB weights 1, 2, 4, 8 (LSB of the first MSB cell) | 1.005, 2.010, 4.022, 8.018 | 1.019, 2.011, 4.026, 8.007 | 1.024, 2.012, 4.023, 7.997 | 1.002, 2.013, 4.026, 8.028 | 1.010, 2.009, 4.022, 8.003 | model table |
+| VDDH power at full code (mW) | 283.2 | 155.3 | 160.3 | 392.6 | 282.2 | extracted array and switches |
+| VDDL power at full code (mW) | 95.1 | 63.5 | 59.5 | 142.2 | 65.2 | extracted array and switches |
+| Output over all supply power, full code (%) | 26.9 | 19.4 | 23.1 | 25.9 | 30.9 | extracted array and switches |
+| Output at code 128 (dBm) | 15.78 | 10.68 | 11.46 | 18.14 | 15.20 | extracted array and switches |
+| Output over all supply power, code 128 (%) | 15.2 | 8.6 | 10.3 | 17.3 | 15.3 | extracted array and switches |
+| Model output at full code (dBm) | 20.12 | 16.29 | 17.07 | 21.43 | 20.37 | model |
+| LSB weights 1, 2, 4, 8 (LSB of the first MSB cell) | 1.004, 2.010, 4.022, 8.018 | 1.011, 2.009, 4.025, 8.005 | 1.015, 2.010, 4.022, 7.994 | 1.004, 2.011, 4.024, 8.026 | 1.008, 2.008, 4.021, 8.000 | model table |
 
-The lv peak splits as 1.299 and 1.293 V in the cell drivers, 1.293 V in the clock tapers and 1.260 and 1.255 V in the unit-cell switches (-40 C and 85 C). The largest vcas shift between paired dnl readings is 0.071 mV.
+The lv peak splits as 1.299 and 1.293 V in the cell drivers, 1.292 V in the clock tapers and 1.253 and 1.245 V in the unit-cell switches (-40 C and 85 C). In the wrong band state (misuse bench) the hv peak is 4.034 V at -40 C and 3.644 V at 85 C. With the carrier stopped high at full code (stopped bench) VDDH draws 287 mA at -40 C and 251 mA at 85 C, and the peaks are 2.889 V hv and 1.292 V lv.
 
 The band bench gives these full-code figures in the band table's state, with the other state at the two points beside the crossover. The tt row comes from the CI run, the slow corners from `make band-slow` on commit 24d108e, whose output stage equals the CI run's (both with the cell array and both switches extracted):
 
 | Carrier (GHz) | 1.7 | 1.9 | 2.1 | 2.3 | 2.5 | 2.7 | Ripple |
 |---|---|---|---|---|---|---|---|
 | band_sel | 1 | 1 | 1 | 1 | 0 | 0 | |
-| tt, output (dBm) | BAND_TT |
-| tt, drain efficiency (%) | BAND_TT_DE |
+| tt, output (dBm) | 19.89 | 20.15 | 20.16 | 19.93 | 19.89 | 19.60 | 0.565 dB |
+| tt, drain efficiency (%) | 33.0 | 36.1 | 36.4 | 34.6 | 35.6 | 33.2 | |
 | ss_hot, output (dBm) | 16.68 | 16.91 | 16.62 | 16.00 | 16.19 | 15.43 | 1.48 dB |
 | ss_hot, drain efficiency (%) | 27.4 | 29.9 | 28.6 | 25.4 | 27.5 | 23.6 | |
 | ss_cold, output (dBm) | 17.44 | 17.73 | 17.45 | 16.82 | 16.85 | 16.08 | 1.64 dB |
 | ss_cold, drain efficiency (%) | 31.1 | 34.4 | 33.3 | 29.5 | 31.1 | 26.8 | |
 
-In the other state, 2.3 GHz gives BAND_TT_23_S0 dBm at tt (band_sel 0) and 2.5 GHz BAND_TT_25_S1 dBm (band_sel 1). At the slow corners band_sel 0 gives more at 2.3 GHz (16.81 dBm at ss_hot, 17.51 dBm at ss_cold), so on transistors the two states cross between 2.1 and 2.3 GHz, below the 2.3 GHz of the network's AC design. The specification's 16 dBm over the band is shown at tt. At ss_cold every band point reaches it, and at ss_hot every point but 2.7 GHz, where the output is 15.43 dBm.
+In the other state, 2.3 GHz gives 20.08 dBm at tt (band_sel 0) and 2.5 GHz 19.51 dBm (band_sel 1). At the slow corners band_sel 0 gives more at 2.3 GHz (16.81 dBm at ss_hot, 17.51 dBm at ss_cold), so on transistors the two states cross between 2.1 and 2.3 GHz, below the 2.3 GHz of the network's AC design. The specification's 16 dBm over the band is shown at tt. At ss_cold every band point reaches it, and at ss_hot every point but 2.7 GHz, where the output is 15.43 dBm.
 
 ## Curves
 
 The curves are drawn by `tools/datasheet_plots.py` (`make plots`) from the CI run named under Results and from doc/yield.csv, and the layout pictures by `tools/layout_png.py`.
 
-Output power and drain efficiency at full code against the carrier, in both tertiary states (band bench, tt, extracted):
+Output power and drain efficiency at full code against the carrier, in the band table's state and in the other state beside the crossover (band bench, tt, extracted):
 
 ![Output and efficiency against frequency](band.png)
 
@@ -191,7 +196,7 @@ One row of the specification is not met. It stays open in signoff/pending with i
 
 | Row | Best figure | Where it misses | Record |
 |---|---|---|---|
-| overstress_hv | HV_COLD V (HV_HOT V at 85 C, met) | ff_hot at -40 C, cascode of LSB cell b0 in the first cycles after a step from code 0 to 255 at 2.7 GHz, band_sel 0 | doc/notes/overstress-hv-drain-peak.md, doc/notes/network-trap.md |
+| overstress_hv | 4.008 V (3.615 V at 85 C, met) | ff_hot at -40 C, cascode of LSB cell b0 after a step from code 0 to 255 at 2.31 GHz, band_sel 0 | doc/notes/overstress-hv-drain-peak.md, doc/notes/network-trap.md |
 
 At ff and -40 C the cells pull the drains almost to 0 V, so the drain peak sits near twice VDDH, the even harmonics that the two halves draw in common mode add 0.2 to 0.4 V, and a code step adds up to 0.45 V in the first cycle after it. The cascode's source sits near 0.85 V at that peak, so the cascode sees about 4 V. Three trap networks were run on transistors and none brought the steady drain under the 4.45 V the row needs.
 
