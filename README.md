@@ -104,7 +104,7 @@ make        # netlist the cells, draw and extract the layouts, run the channel a
 make test   # the same set-up, the schedule check and the project's tests, then signoff on every configuration
 ```
 
-`.ci/run` installs what is missing and runs `make test`, and prints the wall time of the whole run.
+`.ci/run` installs what is missing, times the reference deck, runs `make test`, and prints the wall time of the whole run and its CPU time as multiples of the reference deck.
 
 | Tool | Used for |
 |---|---|

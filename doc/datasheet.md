@@ -163,6 +163,8 @@ The drawn cell array (common-centroid MSB segments, mirrored halves) and the ter
 
 ![Tertiary switch](tertiary_switch.png)
 
+![Trap switch](trap_switch.png)
+
 ## Changes from the 40-nm original
 
 Brovane carries the polar DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital Power Amplifier Using Reconfigurable Power-Combining Transformer" to SG13G2. These are the changes and their reasons.
