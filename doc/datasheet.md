@@ -53,7 +53,7 @@ The level shifters of the tertiary and trap switches are latches, and each reach
 | 1.7 GHz up to 2.3 GHz | 1 | closed |
 | above 2.3 GHz up to 2.7 GHz | 0 | open |
 
-Every figure of this datasheet is given in the state of this table. The table is an absolute-maximum condition, not a tuning choice. In the other state the trap does not hold the third harmonic (a drain-impedance ratio of 0.57 at worst against 0.29), and at full code at ff, 2.2 V and -40 C a cascode reaches 4.04 V (misuse bench, CI run under Results), over the 3.63 V of the sg13_hv devices. Set band_sel from the carrier, never from the process or temperature, and change it only through the encoder, which holds the code at 0 for 16 ns around the change.
+Every figure of this datasheet is given in the state of this table. The table is an absolute-maximum condition, not a tuning choice. In the other state the trap does not hold the third harmonic (a third-harmonic drain-impedance ratio of 0.57 at worst against 0.29, from the network_ac AC model at tt), and at full code at ff, 2.2 V and -40 C a cascode reaches 4.03 V (misuse bench, CI run under Results, extracted array and switches), over the 3.63 V of the sg13_hv devices. Set band_sel from the carrier, never from the process or temperature, and change it only through the encoder, which holds the code at 0 for 16 ns around the change.
 
 ### Stopping the carrier
 
