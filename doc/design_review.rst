@@ -577,3 +577,9 @@ another run is named.
      - A 2 um nMOS holds the stack node of a disabled driver at the
        bleeder's mid point (``doc/notes/cell-driver-stack-node.md``).
      - ``overstress_lv`` row.
+   * - H2
+     - The texts said both band switches settle within the hold; only
+       their gates do, and the node bias settles after the code returns.
+     - low
+     - The texts name the gates alone.
+     - ``switch_bias_settling`` in signoff/pending.

@@ -13,8 +13,10 @@ module amplitude_encoder (
     // Band change sequence, in code periods from the edge k that first sees a new
     // band_request: the enables fall at edge k, band_sel follows at edge k+1 after a
     // whole period with every cell off, and the code returns at edge k+4. The three
-    // periods after the toggle cover the 6.3 ns that both switches take to settle,
-    // with the 2 ns output budget and the level shifter's delay on top.
+    // periods after the toggle cover the 6.3 ns that both switch gates take to
+    // settle, with the 2 ns output budget and the level shifter's delay on top.
+    // They do not cover the bias of the switch nodes, which is still settling
+    // when the code returns.
     localparam logic [2:0] HOLD_PERIODS = 3'd4;
 
     logic [14:0] thermometer;
@@ -30,7 +32,7 @@ module amplitude_encoder (
     // Count the hold down
     // band_request is compared ahead of any register, so the enables fall at the
     // edge that first sees it, the first edge after reset included. A request that
-    // changes again while the switches settle starts the hold over, so the last
+    // changes again while the switch gates settle starts the hold over, so the last
     // toggle is always followed by three periods with the cells off.
     assign band_change = band_request != band_sel;
 

@@ -211,7 +211,7 @@ module encoder_tb;
         code = 8'd255;
         expect_samples("code 255 in band 0", 8'd255, "00", "cc");
 
-        // Change the request again while the switches settle
+        // Change the request again while the switch gates settle
         // band_sel moves back two edges after its first move, and the code
         // returns three periods after that.
         $display("encoder_tb: request changed again during the hold");
@@ -261,7 +261,7 @@ module encoder_tb;
         check_enables(code, "after the second release");
 
         // Release reset into the high band
-        // The enables stay low until both switches have moved and settled.
+        // The enables stay low until both switch gates have moved and settled.
         $display("encoder_tb: reset released with band_request 0");
         @(negedge clk);
         rst_n = 1'b0;

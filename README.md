@@ -168,7 +168,7 @@ Output amplitudes are lock-in I and Q integrals of the output over whole carrier
 
 The channel bench writes the model's table from its own transistor run at each corner: the output phasor at codes 0 and 16m, and the LSB weights measured at codes 1, 2, 4 and 8 as fractions of A(16) - A(0). The model (`model/brovane_model.sv`) adds an LSB's fraction of the local segment step at higher codes, and of the 224-to-240 step above code 240. The bench runs the model in Icarus at every code and prints the model's full-code output against the transistors' (model_error_db), the LSB weights in LSB (lsbW_weight_lsb) and their largest gap from the binary weights (lsb_weight_err_lsb, held to 0.5 LSB at tt by the project's own row lsb_weights). `model/evm.py` then computes 256-QAM EVM on the model's 256 codes after a static lookup predistortion: 4096 symbols with seed 1, root-raised-cosine shaping with a roll-off of 0.25 at 8 samples a symbol, the envelope peak mapped to the largest output, the inverse AM-AM and AM-PM from the model's codes and an ideal phase path, and the error over every sample after a least-squares complex gain (`python3 model/evm.py --help`).
 
-The encoder drives band_sel to the level shifters of the tertiary switch and the trap switch. A band change at full code would half-switch both switches, so the encoder holds the code at 0 for exactly 4 code periods (16 ns) around it. The enables fall at the first clock edge that sees the new band_request, band_sel follows one edge later after a whole period with every cell off, and the code returns three edges after that, once both switches have settled (they settle within 6.3 ns). A request that changes again during the hold starts it over, so band_sel never moves with an enable high and the code always returns three periods after its last move. Reset clears every enable and sets band_sel to 1 (low band, the state of the channel bench and the model) at once, with or without the clock, so you should assert it with the code at 0 whenever band_sel may be 0.
+The encoder drives band_sel to the level shifters of the tertiary switch and the trap switch. A band change at full code would half-switch both switches, so the encoder holds the code at 0 for exactly 4 code periods (16 ns) around it. The enables fall at the first clock edge that sees the new band_request, band_sel follows one edge later after a whole period with every cell off, and the code returns three edges after that, once both switch gates have settled (within 6.3 ns). The bias of the switch nodes is still settling then (signoff/pending, switch_bias_settling). A request that changes again during the hold starts it over, so band_sel never moves with an enable high and the code always returns three periods after its last move. Reset clears every enable and sets band_sel to 1 (low band, the state of the channel bench and the model) at once, with or without the clock, so you should assert it with the code at 0 whenever band_sel may be 0.
 
 The encoder bench drives the model through the encoder with the typical table (`model/tables/tt.table`) and checks the enables, the zero enables and band_sel = 1 under reset, and a rising model output at every code step. It checks the band changes after every clock edge: exactly 4 periods of zero enables, band_sel moving only after a whole period with them low, the code back three periods after band_sel moves, a request changed again during the hold or withdrawn before band_sel moves, a release from reset into the high band and 4000 clocks of random codes and requests. The reset test starts with every signal unknown and counts unknown encoder outputs, band_sel included, after reset is asserted and after it is released. The flow script routes the encoder with the stock OpenROAD flow at both Liberty corners (slow 1.08 V 125 C, fast 1.32 V -40 C) and times the routed design with OpenSTA at each corner alone, with the flow's extracted parasitics and a 5% derate on cell and net delays. The flow's parasitics are its nominal extraction at both corners, so the 5% net derate is the only RC margin.
 

@@ -31,7 +31,7 @@ The amplitude encoder (rtl/amplitude_encoder.sv) sits in front of the enables.
 | en_b[3:0] | out | code[3:0], one clock after the code |
 | band_sel | out | Registered band state, to the macro's band_sel pin. It is 1 in reset |
 
-Every enable comes straight from a flip-flop, so the cell drivers never see a decode glitch. When band_request changes, the enables are 0 for exactly 4 clocks (16 ns), and band_sel follows the request one clock after they fall, so both band switches move and settle with every cell off. A request that changes again during the hold starts the hold over. Reset sets band_sel to 1 at once, so assert it with the code at 0 whenever band_sel may be 0.
+Every enable comes straight from a flip-flop, so the cell drivers never see a decode glitch. When band_request changes, the enables are 0 for exactly 4 clocks (16 ns), and band_sel follows the request one clock after they fall, so both band switch gates move with every cell off. The bias of the switch nodes settles after the code returns. A request that changes again during the hold starts the hold over. Reset sets band_sel to 1 at once, so assert it with the code at 0 whenever band_sel may be 0.
 
 ## Operating conditions
 
