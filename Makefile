@@ -46,7 +46,11 @@ stimulus-check:
 	@$(PYTHON) build/stimulus-check/benches/stimulus.py > /dev/null
 	@diff -r benches/stimulus build/stimulus-check/benches/stimulus \
 	  || { echo "error: benches/stimulus differs from benches/stimulus.py; run make stimulus"; exit 1; }
-	@echo "stimulus: committed schedules match the generator"
+	@for deck in band band_other; do \
+	  diff benches/$$deck.sp build/stimulus-check/benches/$$deck.sp \
+	    || { echo "error: benches/$$deck.sp differs from benches/stimulus.py; run make stimulus"; exit 1; }; \
+	done
+	@echo "stimulus: committed schedules and band decks match the generator"
 
 # Run the project's own tests
 unit-tests:
@@ -109,14 +113,16 @@ yield: netlists layout extract
 	$(SIGNOFF) sim signoff/brovane.toml dnl --corner ss_cold --samples $(YIELD_SEEDS) -j $(YIELD_JOBS) --out $(YIELD_DIR)
 	$(PYTHON) tools/dnl_yield.py $(YIELD_DIR) doc/yield.csv
 
-# Run the band bench at the slow corners and keep the runs for the datasheet
-# The band row is held at tt; this shows what the slow corners give over the band.
+# Run both band benches at the slow corners and keep the runs for the datasheet
+# The band rows are held at tt; this shows what the slow corners give over the band.
 BAND_SLOW_DIR := build/band-slow
 
 band-slow: netlists layout extract
-	@echo "band-slow: band bench at ss_hot, then at ss_cold, about 10 CPU minutes each"
+	@echo "band-slow: band and band_other benches at ss_hot, then at ss_cold, about 25 and 8 CPU minutes a corner"
 	$(SIGNOFF) sim signoff/brovane.toml band --corner ss_hot --out $(BAND_SLOW_DIR)/ss_hot
+	$(SIGNOFF) sim signoff/brovane.toml band_other --corner ss_hot --out $(BAND_SLOW_DIR)/ss_hot_other
 	$(SIGNOFF) sim signoff/brovane.toml band --corner ss_cold --out $(BAND_SLOW_DIR)/ss_cold
+	$(SIGNOFF) sim signoff/brovane.toml band_other --corner ss_cold --out $(BAND_SLOW_DIR)/ss_cold_other
 
 # Netlist every cell as its own .subckt, one after another.
 # xschem is run from the cell folder because it looks up a placed symbol there.

@@ -13,12 +13,15 @@ from pathlib import Path
 
 import numpy as np
 
-BENCHES = ("channel", "dnl", "band")
+BENCHES = ("channel", "dnl", "band", "band_other")
 REQUIRED_COLUMNS = ("time", "v(out)", "v(vddh)", "i(vvddh)", "v(vddl)", "i(vvddl)")
 POINTS_PER_CYCLE = 256
 STAIRCASE_CODES = tuple(range(0, 256, 16)) + (255,)
 BAND_RIPPLE_MHZ = (1700, 1900, 2100, 2300, 2500, 2700)
 VCAS_COLUMN = re.compile(r"^v\([^()]*\.vcas\)$")
+
+# A check window repeats a measured window at least this much later, to show that it had settled
+CHECK_OFFSET_S = 15e-9
 
 # Zero output power is printed at this floor, to keep the figure a finite number.
 POWER_FLOOR_DBM = -300.0
@@ -38,6 +41,7 @@ class Window:
     start_s: float
     cycles: int
     serving: bool = True
+    check_of: str | None = None
 
     @property
     def stop_s(self):
@@ -297,6 +301,9 @@ def load_schedule(path, bench):
         serving = entry.get("serving")
         if not isinstance(serving, bool):
             raise MeasureError(f"{where}: serving must be true or false, got {serving!r}")
+        check_of = entry.get("check_of")
+        if check_of is not None and (not isinstance(check_of, str) or not check_of):
+            raise MeasureError(f"{where}: check_of must name a window, got {check_of!r}")
         windows.append(Window(
             name=name,
             file=file,
@@ -306,12 +313,41 @@ def load_schedule(path, bench):
             start_s=_number(entry, "start_s", where),
             cycles=whole_cycles(entry.get("cycles"), where),
             serving=serving,
+            check_of=check_of,
         ))
     names = [window.name for window in windows]
     for name in names:
         if names.count(name) > 1:
             raise MeasureError(f"{path}: window name {name} appears more than once")
+    check_pairs(windows, path)
     return load_ohm, windows
+
+
+def check_pairs(windows, path):
+    """Each check window repeats one measured window of its run at least CHECK_OFFSET_S later."""
+    by_name = {window.name: window for window in windows}
+    checked = set()
+    for check in windows:
+        if check.check_of is None:
+            continue
+        where = f"{path}: window {check.name}"
+        first = by_name.get(check.check_of)
+        if first is None:
+            raise MeasureError(f"{where}: check_of names no window ({check.check_of})")
+        if first.check_of is not None:
+            raise MeasureError(f"{where}: check_of names {first.name}, which is itself a check window")
+        if first.name in checked:
+            raise MeasureError(f"{where}: {first.name} has more than one check window")
+        checked.add(first.name)
+        for field in ("file", "code", "state", "carrier_hz", "cycles", "serving"):
+            if getattr(check, field) != getattr(first, field):
+                raise MeasureError(f"{where}: {field} differs from that of {first.name}, which it checks")
+        # Allow a millionth of a period, for the rounding of the schedule's times
+        offset = check.start_s - first.start_s
+        if offset < CHECK_OFFSET_S - 1e-6 / first.carrier_hz:
+            raise MeasureError(
+                f"{where}: starts {offset * 1e9:.3f} ns after {first.name}, less than "
+                f"{CHECK_OFFSET_S * 1e9:.0f} ns")
 
 
 def load_vcas_step(path):
@@ -476,7 +512,17 @@ def serving_window(measurements, bench, where):
     return found[0]
 
 
+def without_checks(measurements, bench):
+    """The measurements of a bench that reads no check windows."""
+    checks = [m.window.name for m in measurements if m.window.check_of is not None]
+    if checks:
+        raise MeasureError(f"{bench}: the schedule has check windows ({', '.join(checks)}), "
+                           f"which only the band benches read")
+    return measurements
+
+
 def channel_figures(measurements, load_ohm):
+    measurements = without_checks(measurements, "channel")
     state = staircase_state(measurements, "channel")
     full = [m for m in measurements if m.window.code == 255]
     best = serving_window(full, "channel", "at code 255")
@@ -518,6 +564,7 @@ def channel_figures(measurements, load_ohm):
 
 
 def dnl_figures(measurements, load_ohm):
+    measurements = without_checks(measurements, "dnl")
     state = staircase_state(measurements, "dnl")
     codes = [0] + [code for segment in range(1, 16) for code in (16 * segment - 1, 16 * segment)]
     table = {code: pick(measurements, code, state, "dnl") for code in codes}
@@ -536,27 +583,50 @@ def dnl_figures(measurements, load_ohm):
     return figures
 
 
-def band_figures(measurements, load_ohm):
-    full = [m for m in measurements if m.window.code == 255]
+def band_points(measurements, load_ohm, bench):
+    """Output, drain efficiency and settling of every full-code point and state.
+
+    Each point's settling is its output in its check window less that in its
+    measured window, in dB; settle_db is the largest change in either direction.
+    Returns the figures and the measured windows by (MHz, state).
+    """
+    full = [m for m in measurements if m.window.code == 255 and m.window.check_of is None]
+    if not full:
+        raise MeasureError(f"{bench}: no code-255 window")
+    checks = {m.window.check_of: m for m in measurements if m.window.check_of is not None}
     by_point = {}
     for measurement in full:
         key = (measurement.window.mhz, measurement.window.state)
         if key in by_point:
             raise MeasureError(
-                f"band: more than one window at {key[0]} MHz in state {key[1]} "
+                f"{bench}: more than one window at {key[0]} MHz in state {key[1]} "
                 f"({by_point[key].window.name}, {measurement.window.name})")
         by_point[key] = measurement
 
     # Print every point and state
     figures = {}
+    changes = []
     for (mhz, state), point in sorted(by_point.items()):
         if point.vddh_w <= 0.0:
-            raise MeasureError(f"band: VDDH power of window {point.window.name} is not positive")
+            raise MeasureError(f"{bench}: VDDH power of window {point.window.name} is not positive")
         level = dbm(power_w(point.phasor, load_ohm))
         figures[f"p_{mhz}_s{state}_dbm"] = level
         figures[f"de_{mhz}_s{state}_pct"] = 100.0 * power_w(point.phasor, load_ohm) / point.vddh_w
+        check = checks.get(point.window.name)
+        if check is None:
+            raise MeasureError(f"{bench}: window {point.window.name} has no check window")
+        change = db_ratio(power_w(check.phasor, load_ohm), power_w(point.phasor, load_ohm),
+                          f"{bench} settling of {point.window.name}")
+        figures[f"settle_{mhz}_s{state}_db"] = change
+        changes.append(abs(change))
+    return {"settle_db": max(changes), **figures}, by_point
+
+
+def band_figures(measurements, load_ohm):
+    figures, by_point = band_points(measurements, load_ohm, "band")
 
     # Judge the band in the band table's state
+    full = list(by_point.values())
     table = {}
     for mhz in sorted({key[0] for key in by_point}):
         point = serving_window([m for m in full if m.window.mhz == mhz], "band", f"at {mhz} MHz")
@@ -570,7 +640,17 @@ def band_figures(measurements, load_ohm):
     return {"ripple_db": max(ripple) - min(ripple), **figures}
 
 
-FIGURES = {"channel": channel_figures, "dnl": dnl_figures, "band": band_figures}
+def band_other_figures(measurements, load_ohm):
+    """Points in the state that the band table does not give them."""
+    figures, by_point = band_points(measurements, load_ohm, "band_other")
+    serving = [point.window.name for point in by_point.values() if point.window.serving]
+    if serving:
+        raise MeasureError(f"band_other: window {', '.join(serving)} is in the band table's state")
+    return figures
+
+
+FIGURES = {"channel": channel_figures, "dnl": dnl_figures, "band": band_figures,
+           "band_other": band_other_figures}
 
 
 # Command line

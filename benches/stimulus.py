@@ -9,6 +9,7 @@ cannot drift apart. Run `python3 benches/stimulus.py` after a change;
 """
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -37,7 +38,6 @@ MEASURE_CYCLES = 2
 STATE_SETTLE_CYCLES = 10
 DNL_SETTLE_CYCLES = 8
 DNL_CARRY_SETTLE_CYCLES = 6
-BAND_SETTLE_CYCLES = 10
 
 # vcas step at the end of the channel run: code 0, then 255 for about one code period
 # The sag peaks within a carrier cycle of the step, so 5 cycles after it hold the minimum.
@@ -45,6 +45,12 @@ STEP_ZERO_CYCLES = 4
 STEP_AFTER_CYCLES = 5
 
 BAND_POINTS_HZ = [1.7e9, 1.9e9, 2.1e9, 2.3e9, 2.5e9, 2.7e9]
+
+# Settling of a band point, in carrier cycles from the start of its run
+BAND_SETTLE_CYCLES = {1700: 10, 1900: 10, 2100: 10, 2300: 10, 2500: 10, 2700: 10}
+
+# The measured window again, at least this much later, shows that it had settled
+BAND_CHECK_OFFSET_S = 15e-9
 
 # Band table: band_sel = 1 serves every carrier up to LOW_BAND_TOP_HZ, band_sel = 0 above
 # Every row is judged in the state that the table gives its carrier. The band bench
@@ -212,20 +218,49 @@ def band_runs():
     return runs
 
 
-def write_band():
-    """One run a point and state; benches/band.sp loops in the same order."""
+def band_point_cycles(carrier_hz):
+    """Settling cycles, check offset in cycles and run length in cycles of a band point."""
+    settle = BAND_SETTLE_CYCLES[round(carrier_hz / 1e6)]
+    offset = math.ceil(BAND_CHECK_OFFSET_S * carrier_hz - 1e-9)
+    return settle, offset, settle + offset + MEASURE_CYCLES
+
+
+def write_band_bench(name, runs, title, about):
+    """Schedule and deck of one band bench, a run for each (carrier, state)."""
     windows = []
-    for run, (carrier, state) in enumerate(band_runs(), start=1):
-        start = BAND_SETTLE_CYCLES / carrier
-        windows.append({"name": f"f{carrier / 1e6:.0f}_s{state}", "file": f"band_{run}.dat",
-                        "code": 255, "state": state, "carrier_hz": carrier,
-                        "start_s": start, "cycles": MEASURE_CYCLES,
-                        "serving": state == table_state(carrier)})
-    schedule = {"bench": "band", "load_ohm": LOAD_OHM, "windows": windows}
-    (OUT / "band.json").write_text(json.dumps(schedule, indent=1) + "\n")
-    carriers = " ".join(f"{carrier:.1e}" for carrier, _ in band_runs())
-    states = " ".join(str(state) for _, state in band_runs())
-    print(f"band runs: carriers ( {carriers} ) states ( {states} )")
+    for run, (carrier, state) in enumerate(runs, start=1):
+        settle, offset, _ = band_point_cycles(carrier)
+        point = f"f{carrier / 1e6:.0f}_s{state}"
+        common = {"file": f"{name}_{run}.dat", "code": 255, "state": state, "carrier_hz": carrier,
+                  "cycles": MEASURE_CYCLES, "serving": state == table_state(carrier)}
+        windows.append({"name": point, **common, "start_s": settle / carrier})
+        windows.append({"name": f"{point}_late", **common, "start_s": (settle + offset) / carrier,
+                        "check_of": point})
+    schedule = {"bench": name, "load_ohm": LOAD_OHM, "windows": windows}
+    (OUT / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
+
+    lists = [
+        "set carriers = ( " + " ".join(f"{carrier:.1e}" for carrier, _ in runs) + " )",
+        "set states = ( " + " ".join(str(state) for _, state in runs) + " )",
+        "set cycles = ( " + " ".join(str(band_point_cycles(carrier)[2]) for carrier, _ in runs) + " )",
+        "set runlist = ( " + " ".join(str(run) for run in range(1, len(runs) + 1)) + " )",
+    ]
+    template = (HERE / "band.tmpl").read_text()
+    text = (template.replace("@TITLE@", title).replace("@ABOUT@", about).replace("@BENCH@", name)
+            .replace("@RUNS@", "\n".join(lists)))
+    (HERE / f"{name}.sp").write_text(text)
+
+
+def write_band():
+    """The band table's points, and the other state beside the crossover, in two benches."""
+    runs = band_runs()
+    write_band_bench("band", [run for run in runs if run[1] == table_state(run[0])],
+                     "Brovane band, full code at the six band points",
+                     "* Every band point in the state that the band table gives it.")
+    write_band_bench("band_other", [run for run in runs if run[1] != table_state(run[0])],
+                     "Brovane band, full code beside the crossover in the other state",
+                     "* The two band points beside the crossover in the state that the band table\n"
+                     "* does not give them.")
 
 
 # Stress runs: carrier, code after the step, band change, carrier cycles

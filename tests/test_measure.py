@@ -395,13 +395,27 @@ BAND_MHZ = (1700, 1900, 2100, 2200, 2300, 2500, 2700)
 LOW_BAND_TOP = 2300
 
 
-def band_set(levels, top=LOW_BAND_TOP):
-    """levels maps (MHz, state) to dBm; state 1 serves carriers up to top MHz."""
+def amplitude_of(level_dbm):
+    return math.sqrt(2 * LOAD * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def band_set(levels, top=LOW_BAND_TOP, late=None):
+    """levels maps (MHz, state) to dBm; state 1 serves carriers up to top MHz.
+
+    Each point gets a check window 15 ns later, at the level that late gives
+    it (default: the same level).
+    """
+    late = late or {}
     result = []
     for (mhz, state), level in levels.items():
-        amplitude = math.sqrt(2 * LOAD * 1e-3 * 10 ** (level / 10))
         serving = state == (1 if mhz <= top else 0)
-        result.append(measured(255, state, amplitude, carrier_hz=mhz * 1e6, serving=serving))
+        first = measured(255, state, amplitude_of(level), carrier_hz=mhz * 1e6, serving=serving)
+        window = first.window
+        check = measure.Window(f"{window.name}_late", window.file, 255, state, window.carrier_hz,
+                               window.start_s + 15e-9, window.cycles, serving, check_of=window.name)
+        result.append(first)
+        result.append(measure.Measurement(check, complex(amplitude_of(late.get((mhz, state), level))),
+                                          first.vddh_w, first.vddl_w))
     return result
 
 
@@ -436,6 +450,7 @@ def test_band_efficiency_per_point():
     output_w = 1e-3 * 10 ** 1.6
     assert figures["de_2200_s0_pct"] == pytest.approx(100 * output_w / 0.2, rel=1e-9)
     assert figures["de_2200_s1_pct"] == pytest.approx(100 * output_w / 0.1, rel=1e-9)
+    assert points[0].window.check_of is None
     points[0] = measure.Measurement(points[0].window, points[0].phasor, 0.0, 0.01)
     with pytest.raises(measure.MeasureError, match="not positive"):
         measure.band_figures(points, LOAD)
@@ -451,6 +466,63 @@ def test_band_needs_the_table_state_only():
     del levels[(2500, 1)]
     with pytest.raises(measure.MeasureError, match="no code-255 window at 2500 MHz"):
         measure.band_figures(band_set(levels), LOAD)
+
+
+def table_levels(level=16.0):
+    return {(mhz, 1 if mhz <= LOW_BAND_TOP else 0): level for mhz in BAND_MHZ}
+
+
+def test_band_settling_known_answer():
+    # The output falls from amplitude 1.0 to 0.9 at 2700 MHz, a change of 20 log10(0.9) dB
+    levels = table_levels(dbm_of(1.0))
+    figures = measure.band_figures(band_set(levels, late={(2700, 0): dbm_of(0.9)}), LOAD)
+    assert figures["settle_2700_s0_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-9)
+    assert figures["settle_2700_s0_db"] < 0
+    assert figures["settle_1700_s1_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["settle_db"] == pytest.approx(-20 * math.log10(0.9), abs=1e-9)
+    # The measured window, not the check window, sets the point's output
+    assert figures["p_2700_s0_dbm"] == pytest.approx(dbm_of(1.0), abs=1e-9)
+    assert figures["table_2700_dbm"] == pytest.approx(dbm_of(1.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_band_settling_picks_the_largest_change(swap):
+    # A fall of 0.3 dB and a rise of 0.5 dB, on either point
+    changes = {(1700, 1): -0.3, (2700, 0): 0.5}
+    if swap:
+        changes = {(1700, 1): 0.5, (2700, 0): -0.3}
+    levels = table_levels()
+    late = {key: levels[key] + change for key, change in changes.items()}
+    figures = measure.band_figures(band_set(levels, late=late), LOAD)
+    assert figures["settle_db"] == pytest.approx(0.5, abs=1e-9)
+    for (mhz, state), change in changes.items():
+        assert figures[f"settle_{mhz}_s{state}_db"] == pytest.approx(change, abs=1e-9)
+
+
+def test_band_settling_needs_every_check():
+    points = [m for m in band_set(table_levels()) if m.window.name != "c255_s0_2500_late"]
+    with pytest.raises(measure.MeasureError, match="window c255_s0_2500 has no check window"):
+        measure.band_figures(points, LOAD)
+
+
+def test_band_other_state_points():
+    levels = {(2300, 0): 17.0, (2500, 1): 15.5}
+    figures = measure.band_other_figures(band_set(levels, late={(2500, 1): 15.4}), LOAD)
+    assert figures["p_2300_s0_dbm"] == pytest.approx(17.0, abs=1e-9)
+    assert figures["p_2500_s1_dbm"] == pytest.approx(15.5, abs=1e-9)
+    assert figures["settle_db"] == pytest.approx(0.1, abs=1e-9)
+    assert "ripple_db" not in figures
+    levels[(2700, 0)] = 16.0
+    with pytest.raises(measure.MeasureError, match="c255_s0_2700 is in the band table's state"):
+        measure.band_other_figures(band_set(levels), LOAD)
+
+
+def test_check_windows_only_in_band_benches():
+    points = band_set(table_levels())
+    with pytest.raises(measure.MeasureError, match="only the band benches read"):
+        measure.channel_figures(points, LOAD)
+    with pytest.raises(measure.MeasureError, match="only the band benches read"):
+        measure.dnl_figures(points, LOAD)
 
 
 # Command line, whole benches
@@ -508,20 +580,85 @@ def test_cli_dnl(tmp_path, vcas_name):
     assert figures["vcas_pair_mv"] == pytest.approx(20.0, abs=1e-6)
 
 
+def write_band_run(folder, bench, points, offset_s=15e-9, settle_cycles=4, cycles=2, points_per_cycle=60):
+    """One data file a point: a tone whose amplitude moves from first to late.
+
+    points maps (MHz, state) to (first, late) amplitudes. The measured window
+    starts after settle_cycles, the check window offset_s later, and the
+    amplitude steps half way between them.
+    """
+    folder = Path(folder)
+    windows = []
+    for index, ((mhz, state), (first, late)) in enumerate(points.items()):
+        carrier = mhz * 1e6
+        period = 1.0 / carrier
+        start = settle_cycles * period
+        check = start + math.ceil(offset_s * carrier - 1e-9) * period
+        stop = check + (cycles + 1) * period
+        time = jittered_time(0.0, stop, period / points_per_cycle, seed=index + 1)
+        amplitude = np.where(time < (start + cycles * period + check) / 2, first, late)
+        columns = {name: np.zeros_like(time) for name in COLUMNS}
+        columns.update({"time": time, "v(out)": amplitude * np.cos(2 * np.pi * carrier * time),
+                        "v(vddh)": np.full_like(time, 2.0), "i(vvddh)": np.full_like(time, -0.1),
+                        "v(vddl)": np.full_like(time, 1.2), "i(vvddl)": np.full_like(time, -0.01)})
+        file = f"{bench}_{index + 1}.dat"
+        write_data(folder / file, columns)
+        common = {"file": file, "code": 255, "state": state, "carrier_hz": carrier, "cycles": cycles,
+                  "serving": state == (1 if mhz <= LOW_BAND_TOP else 0)}
+        windows.append({"name": f"f{mhz}_s{state}", **common, "start_s": start})
+        windows.append({"name": f"f{mhz}_s{state}_late", **common, "start_s": check,
+                        "check_of": f"f{mhz}_s{state}"})
+    schedule = folder / f"{bench}.json"
+    schedule.write_text(json.dumps({"bench": bench, "load_ohm": LOAD, "windows": windows}, indent=1))
+    return schedule
+
+
 def test_cli_band(tmp_path):
-    plan = []
+    points = {}
     for index, mhz in enumerate(BAND_MHZ):
-        for state in (0, 1):
-            amplitude = 1.5 + 0.05 * index * (1 if state else -1)
-            plan.append({"name": f"f{mhz}_s{state}", "file": f"band_{mhz}_s{state}.dat",
-                         "code": 255, "state": state, "phasor": amplitude, "carrier_hz": mhz * 1e6,
-                         "serving": state == (1 if mhz <= LOW_BAND_TOP else 0)})
-    schedule = write_run(tmp_path, "band", plan)
+        state = 1 if mhz <= LOW_BAND_TOP else 0
+        points[(mhz, state)] = (1.5 + 0.05 * index * (1 if state else -1),) * 2
+    # At 2700 MHz the output is still falling: 1.2 in the measured window, 1.1 in the check
+    points[(2700, 0)] = (1.2, 1.1)
+    schedule = write_band_run(tmp_path, "band", points)
     figures = figures_of(run_cli("band", "--schedule", schedule, "--dir", tmp_path))
     assert figures["table_1700_dbm"] == pytest.approx(dbm_of(1.5), abs=0.01)
     assert figures["table_2700_state"] == 0
-    assert figures["p_2700_s0_dbm"] == pytest.approx(dbm_of(1.5 - 0.3), abs=0.01)
+    assert figures["p_2700_s0_dbm"] == pytest.approx(dbm_of(1.2), abs=0.01)
     assert figures["ripple_db"] == pytest.approx(dbm_of(1.7) - dbm_of(1.2), abs=0.01)
+    assert figures["settle_2700_s0_db"] == pytest.approx(20 * math.log10(1.1 / 1.2), abs=0.01)
+    assert figures["settle_2100_s1_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["settle_db"] == pytest.approx(-20 * math.log10(1.1 / 1.2), abs=0.01)
+
+
+def test_cli_band_other(tmp_path):
+    schedule = write_band_run(tmp_path, "band_other", {(2300, 0): (1.4, 1.4), (2500, 1): (1.3, 1.32)})
+    figures = figures_of(run_cli("band_other", "--schedule", schedule, "--dir", tmp_path))
+    assert figures["p_2300_s0_dbm"] == pytest.approx(dbm_of(1.4), abs=0.01)
+    assert figures["p_2500_s1_dbm"] == pytest.approx(dbm_of(1.3), abs=0.01)
+    assert figures["settle_db"] == pytest.approx(20 * math.log10(1.32 / 1.3), abs=0.01)
+
+
+def band_schedule_entries(tmp_path):
+    schedule = write_band_run(tmp_path, "band_other", {(2300, 0): (1.4, 1.4), (2500, 1): (1.3, 1.3)})
+    return schedule, json.loads(schedule.read_text())
+
+
+@pytest.mark.parametrize("change, fragments", [
+    (lambda w: w[1].update(start_s=w[0]["start_s"] + 14.9e-9), ["f2300_s0_late", "less than 15 ns"]),
+    (lambda w: w[1].update(check_of="f2300_s9"), ["f2300_s0_late", "check_of names no window (f2300_s9)"]),
+    (lambda w: w[1].update(check_of=""), ["check_of must name a window"]),
+    (lambda w: w[3].update(check_of="f2300_s0_late"), ["f2500_s1_late", "itself a check window"]),
+    (lambda w: w[1].update(state=1), ["f2300_s0_late", "state differs from that of f2300_s0"]),
+    (lambda w: w[3].update(file="band_other_1.dat"), ["f2500_s1_late", "file differs from that of f2500_s1"]),
+    (lambda w: w.append(dict(w[1], name="f2300_s0_again")), ["f2300_s0 has more than one check window"]),
+    (lambda w: w.pop(3), ["window f2500_s1 has no check window"]),
+])
+def test_bad_check_window(tmp_path, change, fragments):
+    schedule, content = band_schedule_entries(tmp_path)
+    change(content["windows"])
+    schedule.write_text(json.dumps(content))
+    expect_failure(run_cli("band_other", "--schedule", schedule, "--dir", tmp_path), *fragments)
 
 
 # Bad inputs
@@ -612,10 +749,8 @@ def test_bad_missing_dnl_carry(tmp_path):
 
 
 def test_bad_missing_band_point(tmp_path):
-    plan = [{"name": f"f{mhz}_s{state}", "file": f"band_{mhz}_s{state}.dat", "code": 255,
-             "state": state, "phasor": 1.5, "carrier_hz": mhz * 1e6, "serving": state == 1}
-            for mhz in BAND_MHZ for state in (0, 1) if mhz != 1900]
-    schedule = write_run(tmp_path, "band", plan, cycles=2, slot_cycles=3, points=40)
+    points = {(mhz, state): (1.5, 1.5) for mhz in BAND_MHZ for state in (0, 1) if mhz != 1900}
+    schedule = write_band_run(tmp_path, "band", points, points_per_cycle=30)
     expect_failure(run_cli("band", "--schedule", schedule, "--dir", tmp_path),
                    "no code-255 window at 1900 MHz")
 

@@ -86,8 +86,12 @@ def dbm(phasor, load_ohm=50.0):
 
 # Curves
 
-def plot_band(band, out):
+def plot_band(band, other, out):
+    """The band table's points (band bench) and the other state beside the crossover (band_other)."""
     figures = figures_of(band / "post.log")
+    for name, value in figures_of(other / "post.log").items():
+        if name.startswith(("p_", "de_")):
+            figures[name] = value
     fig, (left, right) = plt.subplots(1, 2)
     for state, label in ((1, "band_sel 1 (Ct and Cn in)"), (0, "band_sel 0")):
         mhz = [value for value in BAND_MHZ if f"p_{value}_s{state}_dbm" in figures]
@@ -184,7 +188,7 @@ def main(argv=None):
     plt.rcParams.update(STYLE)
 
     try:
-        for name, make in (("band.png", lambda path: plot_band(run / "band" / "tt", path)),
+        for name, make in (("band.png", lambda path: plot_band(run / "band" / "tt", run / "band_other" / "tt", path)),
                            ("am_am_pm.png", lambda path: plot_am(run / "channel" / "tt", path)),
                            ("staircase.png", lambda path: plot_staircase(run / "channel" / "tt", path)),
                            ("dnl.png", lambda path: plot_dnl(arguments.yield_table, path))):
