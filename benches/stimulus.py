@@ -47,7 +47,17 @@ STEP_AFTER_CYCLES = 5
 BAND_POINTS_HZ = [1.7e9, 1.9e9, 2.1e9, 2.3e9, 2.5e9, 2.7e9]
 
 # Settling of a band point, in carrier cycles from the start of its run
-BAND_SETTLE_CYCLES = {1700: 10, 1900: 10, 2100: 10, 2300: 10, 2500: 10, 2700: 10}
+# Each run starts from the full-code operating point with the carrier idle. The
+# clock tapers' local rail (an rppd into a cap_cmim, a time constant of about
+# 2.1 ns) then sags by up to 48 mV at the slow corners as the tapers' current
+# builds, and the output follows it down, at 2.7 GHz and ss_cold by 0.89 dB
+# after the tenth cycle. At 1.7 and 1.9 GHz the sag moves the output little, and
+# vcas, which rises over about 6 ns, lifts it by a few hundredths of a dB. Each
+# count is the first whole cycle from which runs of 30 to 40 ns stayed within
+# 0.02 dB of their last 8 ns: at ss_hot and ss_cold at every point, in both
+# states at 2.3 and 2.5 GHz, and at tt at 1.7 and 2.7 GHz. 1.9 GHz, whose own
+# runs needed 10, takes the count of 1.7 GHz.
+BAND_SETTLE_CYCLES = {1700: 15, 1900: 15, 2100: 16, 2300: 20, 2500: 25, 2700: 31}
 
 # The measured window again, at least this much later, shows that it had settled
 BAND_CHECK_OFFSET_S = 15e-9

@@ -127,7 +127,7 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 | `spice/channel.spice` | The macro: clock tapers, 38 cell drivers, the array, the cascode bias, the tertiary switch and the trap switch |
 | `spice/output_network.spice` | Coupled-coil transformer with Q = 12 on every winding at the carrier, Cd, Co and the centre-tap decoupling |
 | `layout/` | Magic Tcl scripts of the cell array, the tertiary switch and the trap switch (`make layout` writes build/layout/), with every size on the first lines |
-| `benches/` | ngspice decks (channel, dnl, band, stress, startup, network_ac, load_line and the two blocks' own), the common fixture, `stimulus.py` and its generated schedules, `measure.py` |
+| `benches/` | ngspice decks (channel, dnl, band, band_other, stress, startup, network_ac, load_line and the two blocks' own), the common fixture, `stimulus.py` with its two deck templates and its generated schedules and decks, `measure.py` |
 | `model/` | The real-number model `brovane_model.sv`, its code sweep `codes_tb.sv`, the 256-QAM EVM script `evm.py` and the typical table `tables/tt.table` (written by the channel bench at tt and copied by `make model-table`) |
 | `rtl/` | The amplitude encoder, its self-checking bench around the model, its reset test and `run_encoder_bench.py` |
 | `flow/` | The encoder's stock OpenROAD flow: `config.mk`, the SDC, its Tcl hooks and `run_flow.py`, which routes the encoder and times it at the slow and fast Liberty corners with a 5% derate |
@@ -150,7 +150,8 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 | encoder | A command with no corners (`rtl/run_encoder_bench.py`): the encoder drives the model at its typical table through every code, band changes and both reset states, and the reset test starts from unknown state | failures, unknown_outputs |
 | flow | A command with no corners (`flow/run_flow.py`): the stock flow from RTL to routed GDS, then OpenSTA at the slow and the fast Liberty corner, each alone, with a 5% derate | setup_slack_ns, hold_slack_ns, drc_violations |
 | dnl | Codes 0, 15, 16, 31, ..., 239, 240 in the band table's state at 2.2 GHz, 8 settling cycles for 16m-1 and 6 for the carry 16m, 2 measured cycles each | dnl_max_lsb, dnl_worst_code, dnl_CODE_lsb, vcas_pair_mv |
-| band | Full code at 1.7, 1.9, 2.1, 2.3, 2.5 and 2.7 GHz in the band table's state, and in the other state at 2.3 and 2.5 GHz beside the crossover, 10 settling and 2 measured cycles | ripple_db, table_MHZ_dbm, table_MHZ_state, p_MHZ_sSTATE_dbm, de_MHZ_sSTATE_pct |
+| band | Full code at 1.7, 1.9, 2.1, 2.3, 2.5 and 2.7 GHz in the band table's state, one run a point from the full-code operating point: 15, 15, 16, 20, 25 and 31 settling cycles, 2 measured cycles, and the same 2 cycles again at least 15 ns later | ripple_db, settle_db, table_MHZ_dbm, table_MHZ_state, p_MHZ_sSTATE_dbm, de_MHZ_sSTATE_pct, settle_MHZ_sSTATE_db |
+| band_other | The same at 2.3 and 2.5 GHz, beside the crossover, in the state that the band table does not give them | settle_db, p_MHZ_sSTATE_dbm, de_MHZ_sSTATE_pct, settle_MHZ_sSTATE_db |
 | stress | In the band table's state: a step from code 0 to 255 after 3 cycles at 1.7, 2.2, 2.7 and 2.31 GHz and at 1.9 GHz (the worst harmonic carrier of band_sel 1), 14 cycles a run; at 2.3 GHz the same step followed by the encoder's band change to band_sel 0 and full code again; code 128 at 2.2 GHz for 17 cycles. Every sg13_hv and sg13_lv device of the channel, each between its own terminals, the bias replica and both band switches with their level shifters included | hv_max_v, lv_max_v, switch_lv_max_v, driver_lv_max_v, taper_lv_max_v |
 | misuse | The stress runs at 1.7 and 2.7 GHz in the state that the band table does not give them | hv_max_v, lv_max_v and the three lv groups |
 | stopped | clk_p held high and clk_n low while the code steps from 0 to 255 | hv_max_v, lv_max_v, the three lv groups, ivddh_ma |
@@ -158,9 +159,9 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 | network_ac | AC design record of the output network with the trap at the band points, and the 3f, 5f and 7f drain-impedance ratios on a 10 MHz carrier grid with the worst carrier of each state | rdiff, phase, delivered power for a Thevenin and a current drive, efficiency, ripple_db, z3, z5 and z7 ratios, crossover_mhz |
 | load_line | DC sweep of one unit finger's drain | finger_ron_ohm, finger_i1v_ma, knee_v, knee_ma, vcas_v, gate_v |
 
-The stress, misuse and stopped decks are written by `benches/stimulus.py` from one template (`benches/stress.tmpl`) with the step sources, so their runs follow the band table there. The channel, dnl and band benches run at reltol 1e-3, each after a run at both tolerances, and the others at 1e-4 (doc/notes/solver-tolerance.md). Every transient deck uses the KLU solver.
+The stress, misuse and stopped decks are written by `benches/stimulus.py` from one template (`benches/stress.tmpl`) with the step sources, so their runs follow the band table there, and the band and band_other decks from another (`benches/band.tmpl`) with their schedules. The channel, dnl and band benches run at reltol 1e-3, each after a run at both tolerances, and the others at 1e-4 (doc/notes/solver-tolerance.md). Every transient deck uses the KLU solver.
 
-The dwells are counts of carrier cycles, chosen from long-dwell runs of the same benches (16 settling and 4 measured cycles a code) on the extracted netlists, before the network of this revision was adopted. Against those runs the channel at tt read 0.008 dB more output, 0.21 points less drain efficiency and a last step 0.006 higher; the band's ripple read 1.437 against 1.424 dB, each point within 0.045 dB; and with 3 settling cycles on the carry the nominal dnl carries read 0.04 to 0.07 LSB less negative, so the carry window now settles 6 cycles. The channel at 5 corners, the dnl at 2 seeds, the band and the stress at 2 temperatures each take 5 to 15 CPU minutes a run.
+The dwells are counts of carrier cycles. Those of the channel and dnl were chosen from long-dwell runs of the same benches (16 settling and 4 measured cycles a code) on the extracted netlists, before the network of this revision was adopted. Against those runs the channel at tt read 0.008 dB more output, 0.21 points less drain efficiency and a last step 0.006 higher, and with 3 settling cycles on the carry the nominal dnl carries read 0.04 to 0.07 LSB less negative, so the carry window now settles 6 cycles. Each band point starts from the full-code operating point with the carrier idle, and the clock tapers' local rail then sags with a time constant of about 2.1 ns as their current builds, by up to 48 mV at the slow corners, and the output follows it. The band benches' settling counts are the first cycles from which runs of 30 to 40 ns on the present netlists stayed within 0.02 dB of their last 8 ns (`benches/stimulus.py`), and every point is read again at least 15 ns later: the band_settling and band_other_settling rows hold that change (settle_db) to 0.05 dB at tt, and `make band-slow` prints it at the slow corners. The channel at 5 corners, the dnl at 2 seeds and the stress at 2 temperatures each take 5 to 15 CPU minutes a run, the band about 19 and band_other about 7 (at one corner, `signoff sim` on 8 busy cores).
 
 Output amplitudes are lock-in I and Q integrals of the output over whole carrier cycles, taken by `benches/measure.py` from the waveform each deck writes. The step ratio and the DNL use phasor differences projected onto the direction of their staircase or segment, so a step that goes backwards is negative. Each bench prints its own CPU seconds (`cpu_s`).
 
