@@ -583,3 +583,9 @@ another run is named.
      - low
      - The texts name the gates alone.
      - ``switch_bias_settling`` in signoff/pending.
+   * - H3
+     - The band bench read cycles 10 to 12, before the tapers' rail had
+       settled: 0.89 dB high at 2.7 GHz and ss_cold.
+     - medium
+     - Settling counts by carrier; each point read again 15 ns later.
+     - ``band_settling``, ``band_other_settling`` rows.

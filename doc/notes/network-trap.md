@@ -84,7 +84,7 @@ These are the recorded attempts at the overstress_hv row with the trap. Each was
 | AC efficiency, Rdiff at 2.2 GHz | 71.7%, 41.3 ohms at -7.7 degrees | 70.8%, 39.0 ohms at -7.5 degrees | 71.7%, 41.3 ohms at -7.7 degrees |
 | AC open switches, estimate (trap, tertiary) | 4.04 V, 3.60 V | 3.54 V, 3.59 V | 3.61 V, 3.44 V |
 | AC 3f ratio of the other state | 0.64 | 0.57 | 0.54 |
-| Band at tt, transistors | 0.45 dB (19.79 to 20.24 dBm) | 0.56 dB (19.60 to 20.16 dBm) | 0.49 dB (19.72 to 20.21 dBm) |
+| Band at tt, transistors, read at carrier cycles 10 to 12 | 0.45 dB (19.79 to 20.24 dBm) | 0.56 dB (19.60 to 20.16 dBm) | 0.49 dB (19.72 to 20.21 dBm) |
 | Stress at ff, -40 C, hv_max_v | 4.17 V, cascode of LSB cell b0 (xb0_xp0), 1.7 GHz open | 4.06 V, cascode of LSB cell b0 (xb0_xp0), 1.7 GHz open | 4.17 V, cascode of LSB cell b0 (xb0_xp0), 1.7 GHz open |
 | Stress at ff, 85 C, hv_max_v | not run | 3.66 V, cascode of LSB cell b0 (xb0_xp0), 1.7 GHz open | not run |
 | Serving state: 2.2 GHz closed, full code | 3.63 V | 3.75 V | 3.71 V |
