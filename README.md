@@ -22,13 +22,13 @@ Every row of the specification is met in the CI run under Results except the hv 
 
 ## Results
 
-The cell array, the tertiary switch and the trap switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), each switch and its level shifter from Magic's. The clock tapers, cell drivers and cascode bias are schematics with estimated wire loads, and the Source column says so for each row, as signoff's notes give it. The figures come from the clean-clone CI run of commit f002253 (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 3604 s of wall time on 8 cores), and `tools/results_table.py` wrote the table from that run's report.json. It takes each status from signoff's report and judges nothing itself. The model rows come from the real-number model built from the same run's table at each corner, and the encoder rows have no corner and stand in the tt column. Every row is judged in the band table's state (band_sel 1 at 2.2 GHz).
+The cell array, the tertiary switch and the trap switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), each switch and its level shifter from Magic's. The clock tapers, cell drivers and cascode bias are schematics with estimated wire loads, and the Source column says so for each row, as signoff's notes give it. The figures come from the clean-clone CI run of commit 05836d8 (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 2866 s of wall time on 8 cores), and `tools/results_table.py` wrote the table from that run's report.json. It takes each status from signoff's report and judges nothing itself. The model rows come from the real-number model built from the same run's table at each corner, and the encoder rows have no corner and stand in the tt column. Every row is judged in the band table's state (band_sel 1 at 2.2 GHz).
 
 | Row | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | output_power | channel.pout_dbm | at least 16 dBm | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 20.08 | 16.27 | 17.05 | 21.41 | 20.31 | met |
 | drain_efficiency | channel.de_pct | at least 25 % | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 36 | 27.3 | 31.63 | 35.22 | 38.05 | met |
-| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.5647 |  |  |  |  | met |
+| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.5944 |  |  |  |  | met |
 | dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  | 0.2468, 0.2209 |  |  | met |
 | code_zero | channel.code0_dbc | at most -40 dBc | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | -65.62 | -65.08 | -65.72 | -65.11 | -63.75 | met |
 | overstress_hv | stress.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 4.008, 3.615 |  | open |
@@ -46,6 +46,8 @@ The cell array, the tertiary switch and the trap switch are drawn (layout/), and
 | evm_256qam | channel.evm_db | at most -30 dB | model; command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | -50.33 | -51.57 | -51.56 | -49.2 | -51.12 | met on the schematic (stretch) |
 | drain_efficiency_code128 | channel.de128_pct | at least 15 % | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 22.18 |  |  |  |  | met on the schematic (stretch) |
 | lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table; command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.02191 |  |  |  |  | met |
+| band_settling | band.settle_db | at most 0.05 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.01002 |  |  |  |  | met |
+| band_other_settling | band_other.settle_db | at most 0.05 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.00616 |  |  |  |  | met |
 | hv_wrong_state | misuse.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 4.034, 3.644 |  | missed on the schematic (stretch) |
 | stopped_carrier_hv | stopped.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 2.889, 2.569 |  | met |
 | stopped_carrier_lv | stopped.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.292, 1.292 |  | met |
@@ -62,22 +64,23 @@ The short benches and the channel were run once, outside CI, at corners that cro
 
 ### CPU time
 
-CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). `.ci/run` first times the reference deck (`benches/reference.sp`, 12 ns of the channel at full code at tt with KLU and reltol 1e-4) on the quiet machine, 215.7 CPU-s in that run, and states the run in multiples of it (`tools/cpu_budget.py`). The test command took 14,787 CPU-s, 68.6 times the reference, over the budget of 60 times and the aim of 50. The longest run, the stress bench at -40 C, took 1577 CPU-s, 7.3 times the reference, within the 8 times allowed for one run. The budget of the whole run is not met in this revision. The stress bench (3042 CPU-s for both temperatures), the channel (2612), the dnl (2416), the start-up runs under the planted level-shifter fault (2100) and the start-up runs themselves (1800) take most of it. The trap raised the reference deck itself from 171 to 216 CPU-s, and the start-up bench, which now holds both switches, from 33 to 53 CPU-s to 77 to 102 CPU-s a run.
+CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). `.ci/run` first times the reference deck (`benches/reference.sp`, 12 ns of the channel at full code at tt with KLU and reltol 1e-4) on the quiet machine, 212.0 CPU-s in that run, and states the run in multiples of it (`tools/cpu_budget.py`). The test command took 12,991 CPU-s, 61.3 times the reference, over the budget of 60 times and the aim of 50. The longest run, the stress bench at -40 C, took 1256 CPU-s, 5.9 times the reference, within the 8 times allowed for one run. The budget of the whole run is not met in this revision. The stress bench (2434 CPU-s for both temperatures), the channel (2281 at five corners), the dnl (2052), the band benches (1554, of which band takes 1172, 5.5 times the reference), the start-up runs under the planted level-shifter fault (1549) and the start-up runs themselves (1378) take most of it. The band benches read every point once settled and again at least 15 ns later, 151 ns of simulated time for band and 51 ns for band_other.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
-| channel (ngspice at reltol 1e-3, model and EVM) | 498 | 514 | 554 | 526 | 520 |
-| dnl, two seeds (reltol 1e-3) | | | 1228, 1187 | | |
-| band (reltol 1e-3) | 579 | | | | |
-| stress, -40 and 85 C | | | | 1577, 1465 | |
-| misuse, -40 and 85 C | | | | 342, 349 | |
-| stopped, -40 and 85 C | | | | 109, 109 | |
-| startup, four supply combinations | 77 to 102 over all corners | | | | |
+| channel (ngspice at reltol 1e-3, model and EVM) | 459 | 438 | 458 | 448 | 478 |
+| dnl, two seeds (reltol 1e-3) | | | 1043, 1009 | | |
+| band (reltol 1e-3) | 1172 | | | | |
+| band_other (reltol 1e-3) | 382 | | | | |
+| stress, -40 and 85 C | | | | 1256, 1177 | |
+| misuse, -40 and 85 C | | | | 253, 265 | |
+| stopped, -40 and 85 C | | | | 88, 85 | |
+| startup, four supply combinations | 57 to 78 over all corners | | | | |
 | encoder (no corner) | 0.5 | | | | |
-| flow (no corner) | 125 | | | | |
-| startup under the planted level-shifter fault | 87 to 129 over all corners | | | | |
-| channel under the planted LSB swap | 606 | | | | |
-| encoder under the planted decode fault | 0.8 | | | | |
+| flow (no corner) | 92 | | | | |
+| startup under the planted level-shifter fault | 71 to 86 over all corners | | | | |
+| channel under the planted LSB swap | 480 | | | | |
+| encoder under the planted decode fault | 0.7 | | | | |
 
 ## Ports
 
@@ -161,7 +164,7 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 
 The stress, misuse and stopped decks are written by `benches/stimulus.py` from one template (`benches/stress.tmpl`) with the step sources, so their runs follow the band table there, and the band and band_other decks from another (`benches/band.tmpl`) with their schedules. The channel, dnl and band benches run at reltol 1e-3, each after a run at both tolerances, and the others at 1e-4 (doc/notes/solver-tolerance.md). Every transient deck uses the KLU solver.
 
-The dwells are counts of carrier cycles. Those of the channel and dnl were chosen from long-dwell runs of the same benches (16 settling and 4 measured cycles a code) on the extracted netlists, before the network of this revision was adopted. Against those runs the channel at tt read 0.008 dB more output, 0.21 points less drain efficiency and a last step 0.006 higher, and with 3 settling cycles on the carry the nominal dnl carries read 0.04 to 0.07 LSB less negative, so the carry window now settles 6 cycles. Each band point starts from the full-code operating point with the carrier idle, and the clock tapers' local rail then sags with a time constant of about 2.1 ns as their current builds, by up to 48 mV at the slow corners, and the output follows it. The band benches' settling counts are the first cycles from which runs of 30 to 40 ns on the present netlists stayed within 0.02 dB of their last 8 ns (`benches/stimulus.py`), and every point is read again at least 15 ns later: the band_settling and band_other_settling rows hold that change (settle_db) to 0.05 dB at tt, and `make band-slow` prints it at the slow corners. The channel at 5 corners, the dnl at 2 seeds and the stress at 2 temperatures each take 5 to 15 CPU minutes a run, the band about 19 and band_other about 7 (at one corner, `signoff sim` on 8 busy cores).
+The dwells are counts of carrier cycles. Those of the channel and dnl were chosen from long-dwell runs of the same benches (16 settling and 4 measured cycles a code) on the extracted netlists, before the network of this revision was adopted. Against those runs the channel at tt read 0.008 dB more output, 0.21 points less drain efficiency and a last step 0.006 higher, and with 3 settling cycles on the carry the nominal dnl carries read 0.04 to 0.07 LSB less negative, so the carry window now settles 6 cycles. Each band point starts from the full-code operating point with the carrier idle, and the clock tapers' local rail then sags with a time constant of about 2.1 ns as their current builds, by up to 48 mV at the slow corners, and the output follows it. The band benches' settling counts are the first cycles from which runs of 30 to 40 ns on the present netlists stayed within 0.02 dB of their last 8 ns (`benches/stimulus.py`), and every point is read again at least 15 ns later: the band_settling and band_other_settling rows hold that change (settle_db) to 0.05 dB at tt, and `make band-slow` prints it at the slow corners. In the CI run under Results the channel took about 8 CPU minutes a corner, the dnl about 17 a seed, the stress about 20 a temperature, the band about 20 and band_other about 6.
 
 Output amplitudes are lock-in I and Q integrals of the output over whole carrier cycles, taken by `benches/measure.py` from the waveform each deck writes. The step ratio and the DNL use phasor differences projected onto the direction of their staircase or segment, so a step that goes backwards is negative. Each bench prints its own CPU seconds (`cpu_s`).
 

@@ -83,7 +83,7 @@ The source column says where each figure comes from. "Extracted" means the cell 
 |---|---|---|---|---|---|---|---|---|---|
 | output_power | channel.pout_dbm | at least 16 dBm | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 20.08 | 16.27 | 17.05 | 21.41 | 20.31 | met |
 | drain_efficiency | channel.de_pct | at least 25 % | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 36 | 27.3 | 31.63 | 35.22 | 38.05 | met |
-| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.5647 |  |  |  |  | met |
+| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.5944 |  |  |  |  | met |
 | dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  | 0.2468, 0.2209 |  |  | met |
 | code_zero | channel.code0_dbc | at most -40 dBc | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | -65.62 | -65.08 | -65.72 | -65.11 | -63.75 | met |
 | overstress_hv | stress.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 4.008, 3.615 |  | open |
@@ -101,11 +101,13 @@ The source column says where each figure comes from. "Extracted" means the cell 
 | evm_256qam | channel.evm_db | at most -30 dB | model; command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | -50.33 | -51.57 | -51.56 | -49.2 | -51.12 | met on the schematic (stretch) |
 | drain_efficiency_code128 | channel.de128_pct | at least 15 % | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 22.18 |  |  |  |  | met on the schematic (stretch) |
 | lsb_weights | channel.lsb_weight_err_lsb | at most 0.5 LSB | model table; command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.02191 |  |  |  |  | met |
+| band_settling | band.settle_db | at most 0.05 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.01002 |  |  |  |  | met |
+| band_other_settling | band_other.settle_db | at most 0.05 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.00616 |  |  |  |  | met |
 | hv_wrong_state | misuse.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 4.034, 3.644 |  | missed on the schematic (stretch) |
 | stopped_carrier_hv | stopped.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 2.889, 2.569 |  | met |
 | stopped_carrier_lv | stopped.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.292, 1.292 |  | met |
 
-The table was written by `tools/results_table.py` from the report of the clean-clone CI run of commit f002253 (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 3604 s of wall time on 8 cores). Each status and source is signoff's own. The encoder rows have no corner and stand in the tt column. The dnl cell holds the two fixed mismatch seeds of the row, the overstress, stopped-carrier and wrong-state cells the runs at -40 C and then 85 C, and a startup cell the range over its four supply combinations (VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V). Every row takes the band table's state, band_sel 1 at 2.2 GHz.
+The table was written by `tools/results_table.py` from the report of the clean-clone CI run of commit 05836d8 (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 2866 s of wall time on 8 cores). Each status and source is signoff's own. The encoder rows have no corner and stand in the tt column. The dnl cell holds the two fixed mismatch seeds of the row, the overstress, stopped-carrier and wrong-state cells the runs at -40 C and then 85 C, and a startup cell the range over its four supply combinations (VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V). Every row takes the band table's state, band_sel 1 at 2.2 GHz.
 
 Other figures of the same run, all in the band table's state at 2.2 GHz (band_sel 1):
 
