@@ -123,7 +123,7 @@ Other figures of the same run, all in the band table's state at 2.2 GHz (band_se
 
 The lv peak splits as 1.299 and 1.293 V in the cell drivers, 1.292 V in the clock tapers and 1.253 and 1.245 V in the unit-cell switches (-40 C and 85 C). In the wrong band state (misuse bench) the hv peak is 4.034 V at -40 C and 3.644 V at 85 C. With the carrier stopped high at full code (stopped bench) VDDH draws 287 mA at -40 C and 251 mA at 85 C, and the peaks are 2.889 V hv and 1.292 V lv.
 
-The band bench gives these full-code figures in the band table's state, and the band_other bench the other state at the two points beside the crossover. The tt row comes from the CI run named under Results, the slow corners from `make band-slow` on commit 167406d, both with the cell array and both switches extracted. Each point is measured once its output has settled and read again at least 15 ns later: the largest change is 0.010 dB at tt, 0.018 dB at ss_hot and 0.020 dB at ss_cold (settle_db).
+The band bench gives these full-code figures in the band table's state, and the band_other bench the other state at the two points beside the crossover. The tt row comes from the CI run named under Results, the slow corners from `make band-slow` on commit 953cc90, both with the cell array and both switches extracted. Each point is measured once its output has settled and read again at least 15 ns later: the largest change is 0.010 dB at tt, 0.018 dB at ss_hot and 0.020 dB at ss_cold (settle_db).
 
 | Carrier (GHz) | 1.7 | 1.9 | 2.1 | 2.3 | 2.5 | 2.7 | Ripple |
 |---|---|---|---|---|---|---|---|
