@@ -62,6 +62,14 @@ BAND_SETTLE_CYCLES = {1700: 15, 1900: 15, 2100: 16, 2300: 20, 2500: 25, 2700: 31
 # The measured window again, at least this much later, shows that it had settled
 BAND_CHECK_OFFSET_S = 15e-9
 
+# Solver tolerance of a band point
+# Runs of both band benches at tt at reltol 1e-4 and 1e-3 moved every point by
+# 0.007 dB and 0.05 point of drain efficiency or less, but 2.7 GHz, whose output
+# read 0.023 dB and 0.17 point high at 1e-3 (doc/notes/solver-tolerance.md). That
+# point keeps 1e-4.
+BAND_RELTOL = 1e-3
+BAND_RELTOL_TIGHT = {2700: 1e-4}
+
 # Band table: band_sel = 1 serves every carrier up to LOW_BAND_TOP_HZ, band_sel = 0 above
 # Every row is judged in the state that the table gives its carrier. The band bench
 # also runs the other state at the two band points beside the crossover.
@@ -235,6 +243,11 @@ def band_point_cycles(carrier_hz):
     return settle, offset, settle + offset + MEASURE_CYCLES
 
 
+def band_reltol(carrier_hz):
+    """reltol of a band point's run."""
+    return BAND_RELTOL_TIGHT.get(round(carrier_hz / 1e6), BAND_RELTOL)
+
+
 def write_band_bench(name, runs, title, about):
     """Schedule and deck of one band bench, a run for each (carrier, state)."""
     windows = []
@@ -253,6 +266,7 @@ def write_band_bench(name, runs, title, about):
         "set carriers = ( " + " ".join(f"{carrier:.1e}" for carrier, _ in runs) + " )",
         "set states = ( " + " ".join(str(state) for _, state in runs) + " )",
         "set cycles = ( " + " ".join(str(band_point_cycles(carrier)[2]) for carrier, _ in runs) + " )",
+        "set tolerances = ( " + " ".join(f"{band_reltol(carrier):.0e}" for carrier, _ in runs) + " )",
         "set runlist = ( " + " ".join(str(run) for run in range(1, len(runs) + 1)) + " )",
     ]
     template = (HERE / "band.tmpl").read_text()

@@ -70,7 +70,7 @@ CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`).
 |---|---|---|---|---|---|
 | channel (ngspice at reltol 1e-3, model and EVM) | 459 | 438 | 458 | 448 | 478 |
 | dnl, two seeds (reltol 1e-3) | | | 1043, 1009 | | |
-| band (reltol 1e-3) | 1172 | | | | |
+| band (reltol 1e-3, 2.7 GHz at 1e-4) | 1172 | | | | |
 | band_other (reltol 1e-3) | 382 | | | | |
 | stress, -40 and 85 C | | | | 1256, 1177 | |
 | misuse, -40 and 85 C | | | | 253, 265 | |
@@ -162,7 +162,7 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 | network_ac | AC design record of the output network with the trap at the band points, and the 3f, 5f and 7f drain-impedance ratios on a 10 MHz carrier grid with the worst carrier of each state | rdiff, phase, delivered power for a Thevenin and a current drive, efficiency, ripple_db, z3, z5 and z7 ratios, crossover_mhz |
 | load_line | DC sweep of one unit finger's drain | finger_ron_ohm, finger_i1v_ma, knee_v, knee_ma, vcas_v, gate_v |
 
-The stress, misuse and stopped decks are written by `benches/stimulus.py` from one template (`benches/stress.tmpl`) with the step sources, so their runs follow the band table there, and the band and band_other decks from another (`benches/band.tmpl`) with their schedules. The channel, dnl and band benches run at reltol 1e-3, each after a run at both tolerances, and the others at 1e-4 (doc/notes/solver-tolerance.md). Every transient deck uses the KLU solver.
+The stress, misuse and stopped decks are written by `benches/stimulus.py` from one template (`benches/stress.tmpl`) with the step sources, so their runs follow the band table there, and the band and band_other decks from another (`benches/band.tmpl`) with their schedules. The channel, dnl, band and band_other benches run at reltol 1e-3, each after a run at both tolerances, but for the band's 2.7 GHz point, which moved and runs at 1e-4; the others run at 1e-4 (doc/notes/solver-tolerance.md). Every transient deck uses the KLU solver.
 
 The dwells are counts of carrier cycles. Those of the channel and dnl were chosen from long-dwell runs of the same benches (16 settling and 4 measured cycles a code) on the extracted netlists, before the network of this revision was adopted. Against those runs the channel at tt read 0.008 dB more output, 0.21 points less drain efficiency and a last step 0.006 higher, and with 3 settling cycles on the carry the nominal dnl carries read 0.04 to 0.07 LSB less negative, so the carry window now settles 6 cycles. Each band point starts from the full-code operating point with the carrier idle, and the clock tapers' local rail then sags with a time constant of about 2.1 ns as their current builds, by up to 48 mV at the slow corners, and the output follows it. The band benches' settling counts are the first cycles from which runs of 30 to 40 ns on the present netlists stayed within 0.02 dB of their last 8 ns (`benches/stimulus.py`), and every point is read again at least 15 ns later: the band_settling and band_other_settling rows hold that change (settle_db) to 0.05 dB at tt, and `make band-slow` prints it at the slow corners. In the CI run under Results the channel took about 8 CPU minutes a corner, the dnl about 17 a seed, the stress about 20 a temperature, the band about 20 and band_other about 6.
 

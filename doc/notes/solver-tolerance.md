@@ -33,4 +33,20 @@ A bench's tolerance is loosened from 1e-4 to 1e-3 only where every figure it pri
 | | lv_max_v | 1.29337 | 1.29234 | 1.0 mV | |
 | | cpu_s | 1271, 1138 | 726, 696 | | |
 
+The band benches were run at both tolerances again once they read each point settled, on the network and cells of commit 953cc90 (`signoff sim ... band` and `band_other` at tt, with the band table's points in band and the two other-state points in band_other). Every point but 2.7 GHz stayed within the resolution; at 2.7 GHz the output read 0.023 dB and the drain efficiency 0.17 point higher at 1e-3. At reltol 5e-4 and 3e-4 that point read 19.571 and 19.568 dBm, close to 1e-3, so 1e-3 was kept for the others and 2.7 GHz runs at 1e-4 (`BAND_RELTOL_TIGHT` in `benches/stimulus.py`); a whole band bench at 1e-4 took 2262 CPU-s, over the 8 times the reference deck allowed for one run. The settling figures moved by under 0.001 dB.
+
+| Bench, point | Figure | reltol 1e-4 | reltol 1e-3 | Moved |
+|---|---|---|---|---|
+| band, tt, 1.7 GHz | p, de | 19.909 dBm, 33.114% | 19.905 dBm, 33.108% | 0.004 dB, 0.006 point |
+| band, tt, 1.9 GHz | p, de | 20.146 dBm, 36.169% | 20.153 dBm, 36.216% | 0.007 dB, 0.047 point |
+| band, tt, 2.1 GHz | p, de | 20.166 dBm, 36.601% | 20.167 dBm, 36.597% | 0.001 dB, 0.004 point |
+| band, tt, 2.3 GHz | p, de | 19.939 dBm, 34.827% | 19.937 dBm, 34.826% | 0.003 dB, 0.001 point |
+| band, tt, 2.5 GHz | p, de | 19.888 dBm, 35.994% | 19.887 dBm, 35.967% | 0.001 dB, 0.027 point |
+| band, tt, 2.7 GHz | p, de | 19.549 dBm, 33.331% | 19.572 dBm, 33.498% | 0.023 dB, 0.167 point |
+| band, tt | ripple_db, settle_db | 0.617, 0.0100 | 0.594, 0.0100 | |
+| band, tt | cpu_s | 2262 | 1144 | |
+| band_other, tt, 2.3 GHz band_sel 0 | p, de | 20.085 dBm, 37.553% | 20.084 dBm, 37.555% | 0.001 dB, 0.002 point |
+| band_other, tt, 2.5 GHz band_sel 1 | p, de | 19.513 dBm, 31.810% | 19.510 dBm, 31.809% | 0.003 dB, 0.001 point |
+| band_other, tt | cpu_s | 890 | 424 | |
+
 The stress bench keeps reltol 1e-4, because its hv peak at -40 C moved by 5.4 mV. The misuse and stopped-carrier decks come from the same template and keep it too. The startup bench takes under a minute a run and keeps 1e-4. The reference deck that CI times keeps 1e-4, so that the CPU budget is read against a fixed deck.
