@@ -4,7 +4,7 @@ Brovane is a polar digital power amplifier (DPA) macro for IHP SG13G2. It is one
 
 The design adapts the 40-nm DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital Power Amplifier Using Reconfigurable Power-Combining Transformer" (Sections II to IV) to one channel on SG13G2. Its limits are those of the specification, held in `signoff/brovane.limits.toml`.
 
-Every row of the specification is met in the CI run under Results except the hv overstress (4.008 V at ff and -40 C against 3.63 V), which stays open in `signoff/pending` with its attempts. Band flatness is met at tt on transistors (0.594 dB with the trap, 1.37 dB before it). Output power and drain efficiency are met at 2.2 GHz in the band table's state at every corner (16.27 dBm and 27.3% at ss_hot), and every lv device stays within 1.32 V in every stress condition (1.299 V). The specification's 16 dBm over the band is met at tt by the band bench. At the slow corners (`make band-slow`, in the datasheet) it is not: the output falls below 16 dBm at 2.7 GHz at ss_cold (15.22 dBm), and at 2.3, 2.5 and 2.7 GHz at ss_hot (15.90, 15.99 and 14.95 dBm).
+Every row of the specification is met in the CI run under Results except the hv overstress (4.008 V at ff and -40 C against 3.63 V), which stays open in `signoff/pending` with its attempts. Band flatness is met at tt on transistors (0.617 dB with the trap, 1.37 dB before it). Output power and drain efficiency are met at 2.2 GHz in the band table's state at every corner (16.27 dBm and 27.3% at ss_hot), and every lv device stays within 1.32 V in every stress condition (1.299 V). The specification's 16 dBm over the band is met at tt by the band bench. At the slow corners (`make band-slow`, in the datasheet) it is not: the output falls below 16 dBm at 2.7 GHz at ss_cold (15.23 dBm), and at 2.3, 2.5 and 2.7 GHz at ss_hot (15.90, 15.99 and 14.95 dBm).
 
 ## Block diagram
 
@@ -52,7 +52,7 @@ The cell array, the tertiary switch and the trap switch are drawn (layout/), and
 | stopped_carrier_hv | stopped.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 2.889, 2.569 |  | met |
 | stopped_carrier_lv | stopped.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.292, 1.292 |  | met |
 
-At tt the full-code output is 20.08 dBm with 36.0% drain efficiency, 283.2 mW from VDDH and 95.1 mW from VDDL, and code 128 gives 15.78 dBm. Output over all supply power is 26.9% at full code and 15.2% at code 128 (total_eff_pct and total_eff128_pct). The model reads the full-code output within 0.036 dB of the transistors at tt, and the 256-QAM EVM after lookup predistortion is -49.2 dB at worst (ff_hot). The vcas excursion at a step from code 0 to 255 is -17.0 mV at tt (vcas_step_mv, a small rise). The two dnl seeds read 0.247 and 0.221 LSB. The band bench gives 19.57 to 20.17 dBm over the six points in the band table's state at tt, each read again at least 15 ns later within 0.010 dB (settle_db; 0.006 dB for the two points of band_other). The hv peak is the cascode of LSB cell b0 at ff and -40 C after a step from code 0 to 255 at 2.31 GHz with band_sel 0 (4.008 V), and 3.615 V at 85 C. The lv peak is 1.299 V in a cell driver's output stage, with the unit-cell switches at 1.253 V. In the state that the band table does not give 1.7 and 2.7 GHz the cascode reaches 4.034 V at -40 C (the stretch row hv_wrong_state), which is why the band table is an absolute-maximum condition. With the carrier stopped high at full code the channel draws 287 mA from VDDH at ff and -40 C (251 mA at 85 C), and every device stays within its limit (2.89 V hv, 1.292 V lv). Code zero reads -63.7 to -65.7 dBc.
+At tt the full-code output is 20.08 dBm with 36.0% drain efficiency, 283.2 mW from VDDH and 95.1 mW from VDDL, and code 128 gives 15.78 dBm. Output over all supply power is 26.9% at full code and 15.2% at code 128 (total_eff_pct and total_eff128_pct). The model reads the full-code output within 0.036 dB of the transistors at tt, and the 256-QAM EVM after lookup predistortion is -49.2 dB at worst (ff_hot). The vcas excursion at a step from code 0 to 255 is -17.0 mV at tt (vcas_step_mv, a small rise). The two dnl seeds read 0.247 and 0.221 LSB. The band bench gives 19.55 to 20.17 dBm over the six points in the band table's state at tt, each read again at least 15 ns later within 0.010 dB (settle_db; 0.006 dB for the two points of band_other). The hv peak is the cascode of LSB cell b0 at ff and -40 C after a step from code 0 to 255 at 2.31 GHz with band_sel 0 (4.008 V), and 3.615 V at 85 C. The lv peak is 1.299 V in a cell driver's output stage, with the unit-cell switches at 1.253 V. In the state that the band table does not give 1.7 and 2.7 GHz the cascode reaches 4.034 V at -40 C (the stretch row hv_wrong_state), which is why the band table is an absolute-maximum condition. With the carrier stopped high at full code the channel draws 287 mA from VDDH at ff and -40 C (251 mA at 85 C), and every device stays within its limit (2.89 V hv, 1.292 V lv). Code zero reads -63.7 to -65.7 dBc.
 
 The three drawn blocks pass their own configurations in the same run: `signoff/cell_array.toml` (drc, lvs, pex, the LSB weights over five mismatch samples at three corners, and the missing-via fault caught by lvs), `signoff/tertiary_switch.toml` and `signoff/trap_switch.toml` (drc, lvs, pex, and each closed switch's series resistance at four corners, 9 and 9.44 ohms or less). The faults check of brovane.toml passes with its three faults: the level shifters' swapped gates (caught by startup from the latch nodes, behind the buffers), the LSB2 and LSB4 cells swapped (lsb_weights) and the thermometer decode off by one (the encoder bench).
 

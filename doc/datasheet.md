@@ -123,21 +123,21 @@ Other figures of the same run, all in the band table's state at 2.2 GHz (band_se
 
 The lv peak splits as 1.299 and 1.293 V in the cell drivers, 1.292 V in the clock tapers and 1.253 and 1.245 V in the unit-cell switches (-40 C and 85 C). In the wrong band state (misuse bench) the hv peak is 4.034 V at -40 C and 3.644 V at 85 C. With the carrier stopped high at full code (stopped bench) VDDH draws 287 mA at -40 C and 251 mA at 85 C, and the peaks are 2.889 V hv and 1.292 V lv.
 
-The band bench gives these full-code figures in the band table's state, and the band_other bench the other state at the two points beside the crossover. The tt row comes from the CI run named under Results, the slow corners from `make band-slow` on commit 953cc90, both with the cell array and both switches extracted. Each point is measured once its output has settled and read again at least 15 ns later: the largest change is 0.010 dB at tt, 0.018 dB at ss_hot and 0.020 dB at ss_cold (settle_db).
+The band bench gives these full-code figures in the band table's state, and the band_other bench the other state at the two points beside the crossover. The tt row comes from the CI run named under Results, the slow corners from `make band-slow` on commit 5f75f5d for band and on 953cc90 for band_other, whose runs are the same on both commits (reltol 1e-3 at both its points), both with the cell array and both switches extracted. Each point is measured once its output has settled and read again at least 15 ns later: the largest change is 0.010 dB at tt, 0.018 dB at ss_hot and 0.019 dB at ss_cold (settle_db).
 
 | Carrier (GHz) | 1.7 | 1.9 | 2.1 | 2.3 | 2.5 | 2.7 | Ripple |
 |---|---|---|---|---|---|---|---|
 | band_sel | 1 | 1 | 1 | 1 | 0 | 0 | |
-| tt, output (dBm) | 19.90 | 20.15 | 20.17 | 19.94 | 19.89 | 19.57 | 0.594 dB |
-| tt, drain efficiency (%) | 33.1 | 36.2 | 36.6 | 34.8 | 36.0 | 33.5 | |
+| tt, output (dBm) | 19.90 | 20.15 | 20.17 | 19.94 | 19.89 | 19.55 | 0.617 dB |
+| tt, drain efficiency (%) | 33.1 | 36.2 | 36.6 | 34.8 | 36.0 | 33.3 | |
 | ss_hot, output (dBm) | 16.69 | 16.91 | 16.58 | 15.90 | 15.99 | 14.95 | 1.96 dB |
 | ss_hot, drain efficiency (%) | 27.6 | 30.0 | 28.7 | 25.4 | 27.6 | 23.2 | |
-| ss_cold, output (dBm) | 17.45 | 17.71 | 17.39 | 16.67 | 16.55 | 15.22 | 2.50 dB |
+| ss_cold, output (dBm) | 17.45 | 17.71 | 17.39 | 16.67 | 16.55 | 15.23 | 2.49 dB |
 | ss_cold, drain efficiency (%) | 31.3 | 34.6 | 33.3 | 29.5 | 31.0 | 25.4 | |
 
 In the other state, 2.3 GHz gives 20.08 dBm at tt (band_sel 0) and 2.5 GHz 19.51 dBm (band_sel 1). At 2.3 GHz band_sel 0 gives more than the table's band_sel 1 at every corner run: 20.08 against 19.94 dBm at tt, 16.72 against 15.90 dBm at ss_hot and 17.37 against 16.67 dBm at ss_cold. So on transistors the two states cross below 2.3 GHz, the band table's edge, which comes from the network's AC design. At 2.5 GHz the table's band_sel 0 gives more at every corner run (band_sel 1: 14.97 dBm at ss_hot, 15.66 dBm at ss_cold).
 
-The specification's 16 dBm over the band is met at tt. At the slow corners it is not: the output falls below 16 dBm at 2.7 GHz at ss_cold (15.22 dBm), and at 2.3, 2.5 and 2.7 GHz at ss_hot (15.90, 15.99 and 14.95 dBm).
+The specification's 16 dBm over the band is met at tt. At the slow corners it is not: the output falls below 16 dBm at 2.7 GHz at ss_cold (15.23 dBm), and at 2.3, 2.5 and 2.7 GHz at ss_hot (15.90, 15.99 and 14.95 dBm).
 
 ## Curves
 
