@@ -118,7 +118,7 @@ yield: netlists layout extract
 BAND_SLOW_DIR := build/band-slow
 
 band-slow: netlists layout extract
-	@echo "band-slow: band and band_other benches at ss_hot, then at ss_cold, about 19 and 7 CPU minutes a corner"
+	@echo "band-slow: band and band_other benches at ss_hot, then at ss_cold, about 27 and 8 CPU minutes a corner"
 	$(SIGNOFF) sim signoff/brovane.toml band --corner ss_hot --out $(BAND_SLOW_DIR)/ss_hot
 	$(SIGNOFF) sim signoff/brovane.toml band_other --corner ss_hot --out $(BAND_SLOW_DIR)/ss_hot_other
 	$(SIGNOFF) sim signoff/brovane.toml band --corner ss_cold --out $(BAND_SLOW_DIR)/ss_cold

@@ -22,13 +22,13 @@ Every row of the specification is met in the CI run under Results except the hv 
 
 ## Results
 
-The cell array, the tertiary switch and the trap switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), each switch and its level shifter from Magic's. The clock tapers, cell drivers and cascode bias are schematics with estimated wire loads, and the Source column says so for each row, as signoff's notes give it. The figures come from the clean-clone CI run of commit 05836d8 (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 2866 s of wall time on 8 cores), and `tools/results_table.py` wrote the table from that run's report.json. It takes each status from signoff's report and judges nothing itself. The model rows come from the real-number model built from the same run's table at each corner, and the encoder rows have no corner and stand in the tt column. Every row is judged in the band table's state (band_sel 1 at 2.2 GHz).
+The cell array, the tertiary switch and the trap switch are drawn (layout/), and every bench simulates them from their extractions: the array from Magic's capacitance extraction with its fingers merged back into devices (`make extract`), each switch and its level shifter from Magic's. The clock tapers, cell drivers and cascode bias are schematics with estimated wire loads, and the Source column says so for each row, as signoff's notes give it. The figures come from the clean-clone CI run of commit 44ce63c (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 3301 s of wall time on 8 cores), and `tools/results_table.py` wrote the table from that run's report.json. It takes each status from signoff's report and judges nothing itself. The model rows come from the real-number model built from the same run's table at each corner, and the encoder rows have no corner and stand in the tt column. Every row is judged in the band table's state (band_sel 1 at 2.2 GHz).
 
 | Row | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | output_power | channel.pout_dbm | at least 16 dBm | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 20.08 | 16.27 | 17.05 | 21.41 | 20.31 | met |
 | drain_efficiency | channel.de_pct | at least 25 % | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 36 | 27.3 | 31.63 | 35.22 | 38.05 | met |
-| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.5944 |  |  |  |  | met |
+| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.6173 |  |  |  |  | met |
 | dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  | 0.2468, 0.2209 |  |  | met |
 | code_zero | channel.code0_dbc | at most -40 dBc | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | -65.62 | -65.08 | -65.72 | -65.11 | -63.75 | met |
 | overstress_hv | stress.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 4.008, 3.615 |  | open |
@@ -64,22 +64,22 @@ The short benches and the channel were run once, outside CI, at corners that cro
 
 ### CPU time
 
-CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). `.ci/run` first times the reference deck (`benches/reference.sp`, 12 ns of the channel at full code at tt with KLU and reltol 1e-4) on the quiet machine, 212.0 CPU-s in that run, and states the run in multiples of it (`tools/cpu_budget.py`). The test command took 12,991 CPU-s, 61.3 times the reference, over the budget of 60 times and the aim of 50. The longest run, the stress bench at -40 C, took 1256 CPU-s, 5.9 times the reference, within the 8 times allowed for one run. The budget of the whole run is not met in this revision. The stress bench (2434 CPU-s for both temperatures), the channel (2281 at five corners), the dnl (2052), the band benches (1554, of which band takes 1172, 5.5 times the reference), the start-up runs under the planted level-shifter fault (1549) and the start-up runs themselves (1378) take most of it. The band benches read every point once settled and again at least 15 ns later, 151 ns of simulated time for band and 51 ns for band_other.
+CPU seconds of each run in the same CI run, as each bench prints them (`cpu_s`). `.ci/run` first times the reference deck (`benches/reference.sp`, 12 ns of the channel at full code at tt with KLU and reltol 1e-4) on the quiet machine, 222.8 CPU-s in that run, and states the run in multiples of it (`tools/cpu_budget.py`). The test command took 15,162 CPU-s, 68.1 times the reference, over the budget of 60 times and the aim of 50. The longest run, the band bench, took 1613 CPU-s, 7.2 times the reference, within the 8 times allowed for one run. The budget of the whole run is not met in this revision. The stress bench (2912 CPU-s for both temperatures), the channel (2445 at five corners), the dnl (2294), the band benches (2093), the start-up runs under the planted level-shifter fault (1784) and the start-up runs themselves (1639) take most of it. The band benches read every point once settled and again at least 15 ns later, 151 ns of simulated time for band and 51 ns for band_other.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|---|
-| channel (ngspice at reltol 1e-3, model and EVM) | 459 | 438 | 458 | 448 | 478 |
-| dnl, two seeds (reltol 1e-3) | | | 1043, 1009 | | |
-| band (reltol 1e-3, 2.7 GHz at 1e-4) | 1172 | | | | |
-| band_other (reltol 1e-3) | 382 | | | | |
-| stress, -40 and 85 C | | | | 1256, 1177 | |
-| misuse, -40 and 85 C | | | | 253, 265 | |
-| stopped, -40 and 85 C | | | | 88, 85 | |
-| startup, four supply combinations | 57 to 78 over all corners | | | | |
-| encoder (no corner) | 0.5 | | | | |
-| flow (no corner) | 92 | | | | |
-| startup under the planted level-shifter fault | 71 to 86 over all corners | | | | |
-| channel under the planted LSB swap | 480 | | | | |
+| channel (ngspice at reltol 1e-3, model and EVM) | 496 | 487 | 486 | 473 | 504 |
+| dnl, two seeds (reltol 1e-3) | | | 1149, 1145 | | |
+| band (reltol 1e-3, 2.7 GHz at 1e-4) | 1613 | | | | |
+| band_other (reltol 1e-3) | 480 | | | | |
+| stress, -40 and 85 C | | | | 1516, 1397 | |
+| misuse, -40 and 85 C | | | | 327, 326 | |
+| stopped, -40 and 85 C | | | | 106, 106 | |
+| startup, four supply combinations | 57 to 95 over all corners | | | | |
+| encoder (no corner) | 0.6 | | | | |
+| flow (no corner) | 106 | | | | |
+| startup under the planted level-shifter fault | 78 to 98 over all corners | | | | |
+| channel under the planted LSB swap | 495 | | | | |
 | encoder under the planted decode fault | 0.7 | | | | |
 
 ## Ports
@@ -164,7 +164,7 @@ make test   # the same set-up, the schedule check and the project's tests, then 
 
 The stress, misuse and stopped decks are written by `benches/stimulus.py` from one template (`benches/stress.tmpl`) with the step sources, so their runs follow the band table there, and the band and band_other decks from another (`benches/band.tmpl`) with their schedules. The channel, dnl, band and band_other benches run at reltol 1e-3, each after a run at both tolerances, but for the band's 2.7 GHz point, which moved and runs at 1e-4; the others run at 1e-4 (doc/notes/solver-tolerance.md). Every transient deck uses the KLU solver.
 
-The dwells are counts of carrier cycles. Those of the channel and dnl were chosen from long-dwell runs of the same benches (16 settling and 4 measured cycles a code) on the extracted netlists, before the network of this revision was adopted. Against those runs the channel at tt read 0.008 dB more output, 0.21 points less drain efficiency and a last step 0.006 higher, and with 3 settling cycles on the carry the nominal dnl carries read 0.04 to 0.07 LSB less negative, so the carry window now settles 6 cycles. Each band point starts from the full-code operating point with the carrier idle, and the clock tapers' local rail then sags with a time constant of about 2.1 ns as their current builds, by up to 48 mV at the slow corners, and the output follows it. The band benches' settling counts are the first cycles from which runs of 30 to 40 ns on the present netlists stayed within 0.02 dB of their last 8 ns (`benches/stimulus.py`), and every point is read again at least 15 ns later: the band_settling and band_other_settling rows hold that change (settle_db) to 0.05 dB at tt, and `make band-slow` prints it at the slow corners. In the CI run under Results the channel took about 8 CPU minutes a corner, the dnl about 17 a seed, the stress about 20 a temperature, the band about 20 and band_other about 6.
+The dwells are counts of carrier cycles. Those of the channel and dnl were chosen from long-dwell runs of the same benches (16 settling and 4 measured cycles a code) on the extracted netlists, before the network of this revision was adopted. Against those runs the channel at tt read 0.008 dB more output, 0.21 points less drain efficiency and a last step 0.006 higher, and with 3 settling cycles on the carry the nominal dnl carries read 0.04 to 0.07 LSB less negative, so the carry window now settles 6 cycles. Each band point starts from the full-code operating point with the carrier idle, and the clock tapers' local rail then sags with a time constant of about 2.1 ns as their current builds, by up to 48 mV at the slow corners, and the output follows it. The band benches' settling counts are the first cycles from which runs of 30 to 40 ns on the present netlists stayed within 0.02 dB of their last 8 ns (`benches/stimulus.py`), and every point is read again at least 15 ns later: the band_settling and band_other_settling rows hold that change (settle_db) to 0.05 dB at tt, and `make band-slow` prints it at the slow corners. In the CI run under Results the channel took about 8 CPU minutes a corner, the dnl about 19 a seed, the stress about 24 a temperature, the band about 27 and band_other about 8.
 
 Output amplitudes are lock-in I and Q integrals of the output over whole carrier cycles, taken by `benches/measure.py` from the waveform each deck writes. The step ratio and the DNL use phasor differences projected onto the direction of their staircase or segment, so a step that goes backwards is negative. Each bench prints its own CPU seconds (`cpu_s`).
 

@@ -83,7 +83,7 @@ The source column says where each figure comes from. "Extracted" means the cell 
 |---|---|---|---|---|---|---|---|---|---|
 | output_power | channel.pout_dbm | at least 16 dBm | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 20.08 | 16.27 | 17.05 | 21.41 | 20.31 | met |
 | drain_efficiency | channel.de_pct | at least 25 % | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 36 | 27.3 | 31.63 | 35.22 | 38.05 | met |
-| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.5944 |  |  |  |  | met |
+| band_flatness | band.ripple_db | at most 1 dB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | 0.6173 |  |  |  |  | met |
 | dnl | dnl.dnl_max_lsb | at most 0.5 LSB | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  | 0.2468, 0.2209 |  |  | met |
 | code_zero | channel.code0_dbc | at most -40 dBc | command channel; extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias | -65.62 | -65.08 | -65.72 | -65.11 | -63.75 | met |
 | overstress_hv | stress.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 4.008, 3.615 |  | open |
@@ -107,7 +107,7 @@ The source column says where each figure comes from. "Extracted" means the cell 
 | stopped_carrier_hv | stopped.hv_max_v | at most 3.63 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 2.889, 2.569 |  | met |
 | stopped_carrier_lv | stopped.lv_max_v | at most 1.32 V | extracted cell_array, tertiary_switch, trap_switch; schematic clock_driver, cell_driver, cascode_bias |  |  |  | 1.292, 1.292 |  | met |
 
-The table was written by `tools/results_table.py` from the report of the clean-clone CI run of commit 05836d8 (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 2866 s of wall time on 8 cores). Each status and source is signoff's own. The encoder rows have no corner and stand in the tt column. The dnl cell holds the two fixed mismatch seeds of the row, the overstress, stopped-carrier and wrong-state cells the runs at -40 C and then 85 C, and a startup cell the range over its four supply combinations (VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V). Every row takes the band table's state, band_sel 1 at 2.2 GHz.
+The table was written by `tools/results_table.py` from the report of the clean-clone CI run of commit 44ce63c (`bash .ci/run` with an empty HOME, `signoff run` on every configuration, 3301 s of wall time on 8 cores). Each status and source is signoff's own. The encoder rows have no corner and stand in the tt column. The dnl cell holds the two fixed mismatch seeds of the row, the overstress, stopped-carrier and wrong-state cells the runs at -40 C and then 85 C, and a startup cell the range over its four supply combinations (VDDH 1.8 and 2.2 V, VDDL 1.08 and 1.32 V). Every row takes the band table's state, band_sel 1 at 2.2 GHz.
 
 Other figures of the same run, all in the band table's state at 2.2 GHz (band_sel 1):
 
