@@ -582,7 +582,8 @@ another run is named.
        their gates do, and the node bias settles after the code returns.
      - low
      - The texts name the gates alone.
-     - ``switch_bias_settling`` in signoff/pending.
+     - No bench; the node bias stays open as ``switch_bias_settling``
+       in signoff/pending.
    * - H3
      - The band bench read cycles 10 to 12, before the tapers' rail had
        settled: 0.89 dB high at 2.7 GHz and ss_cold.

@@ -4,7 +4,7 @@ Brovane is a polar digital power amplifier (DPA) macro for IHP SG13G2. It is one
 
 The design adapts the 40-nm DPA of "A CMOS Wideband Watt-Level 4096-QAM Digital Power Amplifier Using Reconfigurable Power-Combining Transformer" (Sections II to IV) to one channel on SG13G2. Its limits are those of the specification, held in `signoff/brovane.limits.toml`.
 
-Every row of the specification is met in the CI run under Results except the hv overstress (4.008 V at ff and -40 C against 3.63 V), which stays open in `signoff/pending` with its attempts. Band flatness is met at tt on transistors (0.617 dB with the trap, 1.37 dB before it). Output power and drain efficiency are met at 2.2 GHz in the band table's state at every corner (16.27 dBm and 27.3% at ss_hot), and every lv device stays within 1.32 V in every stress condition (1.299 V). The specification's 16 dBm over the band is met at tt by the band bench. At the slow corners (`make band-slow`, in the datasheet) it is not: the output falls below 16 dBm at 2.7 GHz at ss_cold (15.23 dBm), and at 2.3, 2.5 and 2.7 GHz at ss_hot (15.90, 15.99 and 14.95 dBm).
+Every row of the specification is met in the CI run under Results except the hv overstress (4.008 V at ff and -40 C against 3.63 V), which stays open in `signoff/pending` with its attempts. Band flatness is met at tt on transistors (0.617 dB with the trap, 1.37 dB before it). Output power and drain efficiency are met at 2.2 GHz in the band table's state at every corner (16.27 dBm and 27.3% at ss_hot), and every lv device stays within 1.32 V in every stress condition (1.299 V). The specification's 16 dBm over the band is met at tt by the band bench. At the slow corners (`make band-slow` on 5f75f5d, extracted array and switches, in the datasheet) it is not: the output falls below 16 dBm at 2.7 GHz at ss_cold (15.23 dBm), and at 2.3, 2.5 and 2.7 GHz at ss_hot (15.90, 15.99 and 14.95 dBm).
 
 ## Block diagram
 
